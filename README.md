@@ -1,0 +1,14 @@
+# anacell-diffref
+
+A Python library of analog layout primitives, built on klayout.db and proven on one block: pdbgr, a programmable differential bandgap reference after Programmable Differential Bandgap Reference Circuit for Ultra-Low-Power CMOS LSIs. A Banba current generator and a differential voltage generator give a floating reference VREFD = VOUT2 - VOUT1 with eight codes from 25 to 200 mV. The same schematic and floorplan are built on SKY130 and on IHP SG13G2.
+
+On a fresh machine you need two commands:
+
+```
+make        # creates .venv, builds every view into build/, runs signoff on both kits
+make test   # creates .venv, runs pytest
+```
+
+The project needs these tools on PATH: `signoff` (the sign-off command), ngspice, magic, netgen, klayout, yosys, iverilog, verilator and openroad, with the kits in $PDK_ROOT. `make` stops and names any tool that is missing. Python packages come from PyPI into .venv at the versions pinned in requirements.txt.
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which lists every row, cell, bench and fault that is not met or not built yet.
