@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 TOOLS := ngspice magic netgen klayout yosys iverilog verilator openroad signoff
 KITS := sky130 ihp
 
-.PHONY: all test tools build layout-sky130 check-layout-sky130 signoff clean
+.PHONY: all test tools build design $(KITS:%=design-%) $(KITS:%=check-core-%) layout-sky130 check-layout-sky130 signoff clean
 
 all: build
 	$(MAKE) signoff
@@ -19,7 +19,18 @@ $(VENV)/.done: requirements.txt
 tools: $(VENV)/.done
 	$(PY) -m pdbgr.tools $(TOOLS)
 
-build: tools layout-sky130 check-layout-sky130
+build: tools design layout-sky130 check-layout-sky130
+
+# device parameters and the design table of each kit
+design: $(KITS:%=design-%)
+
+$(KITS:%=design-%): design-%: $(VENV)/.done
+	$(PY) -m pdbgr.characterise $* build/design/devices_$*.json
+	$(PY) -m pdbgr.sizing $* build/design/devices_$*.json build/design/sizing_$*.json
+
+# every code of a design table on the core deck
+$(KITS:%=check-core-%): check-core-%: $(VENV)/.done
+	$(PY) -m pdbgr.coredeck build/design/sizing_$*.json
 
 layout-sky130: $(VENV)/.done
 	$(PY) -m pdbgr.build sky130 build/sky130

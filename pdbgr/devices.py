@@ -1,0 +1,86 @@
+"""Device instances of each kit"""
+
+from pdbgr.spice import known
+
+# unit finger of the pair, the mirrors and the amplifier devices
+UNIT_W_UM = 5.0
+UNIT_L_UM = 5.0
+
+DEVICES = {
+    "sky130": {
+        "pmos": "sky130_fd_pr__pfet_g5v0d10v5",
+        "nmos": "sky130_fd_pr__nfet_g5v0d10v5",
+        "resistor": "sky130_fd_pr__res_xhigh_po_0p69",
+        "resistor_width_um": 0.69,
+        "grid_um": 0.005,
+        "bjt": "sky130_fd_pr__pnp_05v5_W3p40L3p40",
+    },
+    "ihp": {
+        "pmos": "sg13_hv_pmos",
+        "nmos": "sg13_hv_nmos",
+        "resistor": "rhigh",
+        "resistor_width_um": 0.5,
+        "grid_um": 0.005,
+        "bjt": "npn13G2",
+    },
+}
+
+
+def device(kit_name, key):
+    known(kit_name)
+    return DEVICES[kit_name][key]
+
+
+def mos(kit_name, kind, name, drain, gate, source, bulk, width=UNIT_W_UM, length=UNIT_L_UM):
+    model = device(kit_name, kind)
+    if kit_name == "sky130":
+        return f"X{name} {drain} {gate} {source} {bulk} {model} w={width:g} l={length:g}"
+    return f"X{name} {drain} {gate} {source} {bulk} {model} w={width:g}u l={length:g}u ng=1"
+
+
+def fingers(kit_name, kind, name, drain, gate, source, bulk, count):
+    """Parallel unit fingers on the same nets as one instance of count fingers.
+
+    Both kits bin and scale their mismatch by the finger width and the whole gate area, so the
+    instance has the current and the spread of count separate fingers, and the operating point of
+    a deck with a few instances converges where one with a thousand stalls."""
+    if count < 1:
+        raise ValueError(f"{name}: a device needs at least one finger, not {count}")
+    model = device(kit_name, kind)
+    if kit_name == "sky130":
+        return [f"X{name} {drain} {gate} {source} {bulk} {model} w={UNIT_W_UM * count:g} l={UNIT_L_UM:g} nf={count}"]
+    return [f"X{name} {drain} {gate} {source} {bulk} {model} w={UNIT_W_UM * count:g}u l={UNIT_L_UM:g}u ng={count}"]
+
+
+def resistor(kit_name, name, end1, end2, length):
+    """One unit resistor of the kit's high-value poly, body on the substrate."""
+    model = device(kit_name, "resistor")
+    if kit_name == "sky130":
+        return f"X{name} {end1} {end2} 0 {model} l={length:g}"
+    width = device(kit_name, "resistor_width_um")
+    return f"X{name} {end1} {end2} 0 {model} w={width:g}u l={length:g}u"
+
+
+def bjt(kit_name, name, node):
+    """One bipolar unit between node and VSS: an emitter-fed pnp, or a diode-connected npn."""
+    model = device(kit_name, "bjt")
+    if kit_name == "sky130":
+        return f"X{name} 0 0 {node} {model}"
+    # self-heating off: at a few nA it is under a microkelvin, and its thermal node can stall the operating point
+    return f"X{name} {node} {node} 0 0 {model} Nx=1 le=0.9u we=0.07u selft=0"
+
+
+def string(kit_name, prefix, first, last, units, length, inner=None):
+    """A string of unit resistors from first to last; inner names the nodes between units."""
+    if units < 1:
+        raise ValueError(f"{prefix}: a string needs at least one unit, not {units}")
+    nodes = [first] + [(inner or (lambda index: f"{prefix}_{index}"))(index) for index in range(1, units)] + [last]
+    return [resistor(kit_name, f"{prefix}{index}", nodes[index], nodes[index + 1], length) for index in range(units)]
+
+
+def operating_point(kit_name, kind, name):
+    """The ngspice vector prefix of a MOS instance's inner device, for @...[vth] and @...[gm]."""
+    model = device(kit_name, kind)
+    if kit_name == "sky130":
+        return f"@m.x{name}.m{model}".lower()
+    return f"@n.x{name}.n{model}".lower()

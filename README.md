@@ -12,3 +12,7 @@ make test   # creates .venv, runs pytest
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice, magic, netgen, klayout, yosys, iverilog, verilator and openroad, with the kits in $PDK_ROOT. `make` stops and names any tool that is missing. Python packages come from PyPI into .venv at the versions pinned in requirements.txt.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which lists every row, cell, bench and fault that is not met or not built yet.
+
+## Design tables
+
+`make design` characterises each kit's unit devices with ngspice and sizes pdbgr from them into build/design/. The committed copies in design/ are what the netlist, the decoder and the layout read, and sign-off holds them equal to a fresh build. `make check-core-sky130` and `make check-core-ihp` run every code of a table on ngspice. doc/sizing.md describes both, and doc/bjt_array.md the first cell.

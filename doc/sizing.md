@@ -1,0 +1,121 @@
+# Sizing pdbgr
+
+The sizing code turns each kit's measured device parameters into the design table of pdbgr, following Sect. 2 of Programmable Differential Bandgap Reference Circuit for Ultra-Low-Power CMOS LSIs. R1, R2 and the bipolar ratio M = 8 are fixed per kit. For each of the eight codes the code picks the R3 tap from Eq. 12 and the pair multipliers K1 and K2 from Eq. 11, so that VREFD has no slope at 27 C, and rounds both to whole units. The netlist, the decoder and the layout all read the same table.
+
+You rebuild both tables with
+
+```
+make design
+```
+
+which runs, per kit,
+
+```
+python -m pdbgr.characterise KIT build/design/devices_KIT.json
+python -m pdbgr.sizing KIT build/design/devices_KIT.json build/design/sizing_KIT.json
+```
+
+The committed copies in design/ must equal a fresh build, and both sign-off configurations hold them to it with [[rebuilt]] entries. After a change to the characterisation, the targets (pdbgr/targets.py) or the solver, copy build/design/*.json to design/ and commit them with the change.
+
+## Device parameters
+
+pdbgr/characterise.py measures single devices with ngspice at the tt models, never with figures of the paper's 0.18 um process.
+
+| Parameter | Run |
+|---|---|
+| VBGR, γ and the curvature left over | VBE of one Q1 unit from -40 to 125 C in 1 C steps, fed with the Q1 current that the core gives (PTAT over the unit resistor), straight-line fit |
+| ΔVBE at 27 C | Q1 against eight Q2 units at the same current |
+| η and I0 | 5/5 um pMOS finger, diode-connected with its bulk at its source, at the pair's current per finger and half of it |
+| Sheet resistance, end resistance, TC | unit resistor 10 and 40 um long, 100 nA, -40 to 125 C |
+| Mismatch | 200 samples of each unit device with seed 1: VGS of the unit nMOS and pMOS at 50 nA, a 40 um resistor, VBE of a bipolar unit |
+
+The figures below come from `make design` on this machine (tt, 27 C).
+
+| Figure | SKY130 | SG13G2 |
+|---|---|---|
+| Bipolar unit | one pnp_05v5 W3p40L3p40 | one npn13G2, diode-connected |
+| VBGR | 1.233 V | 1.049 V |
+| γ at the Q1 current | 2.13 mV/K at 38 nA | 1.58 mV/K at 33 nA |
+| Curvature left over | 3.1 mV | 1.2 mV |
+| ΔVBE at 27 C (kT/q ln 8 = 53.78 mV) | 54.79 mV | 55.05 mV |
+| η of the unit pMOS | 1.87 | 1.54 |
+| Unit resistor | res_xhigh_po 0.69 um, 2177 Ω/sq | rhigh 0.5 um, 1619 Ω/sq |
+| σ of VGS at 50 nA, pMOS and nMOS | 2.66 mV, 1.66 mV | 0.93 mV, 1.46 mV |
+| σ of a 40 um resistor | 0.90% | 1.23% |
+| σ of VBE of a bipolar unit | 0.07 mV | 2.84 mV |
+
+Note that ngspice ignores the temperature coefficient of the SKY130 resistor body, because the kit writes the body as a voltage-dependent expression, so the measured TC is near zero. Only resistor ratios enter VREFD, so this does not move the table.
+
+SG13G2's mismatch model gives every npn13G2 a 10% area spread whatever its size, so only devices in parallel reduce the VBE spread. A unit of eight devices was reviewed and rejected because of its collector leakage at 125 C (design review, finding DR-8).
+
+## The fixed part
+
+R1 is set for VBE1 / R1 near the IREF that remains after the Q1 current, and R2 for nUT ln 8 / R2 at that Q1 current (Eq. 5 and 7). The unit resistor is chosen so that R1 is a whole number of units and each code step of R3 is an even number of units, 2j, with j the tap spacing. R1B / R1 is 0.43.
+
+| Quantity | SKY130 | SG13G2 |
+|---|---|---|
+| Unit resistor | 64.57 kΩ, 20.47 um | 68.06 kΩ, 20.92 um |
+| R1 = R1A + R1B | 9.557 MΩ, 84 + 64 units | 8.576 MΩ, 72 + 54 units |
+| R2 | 1.421 MΩ, 22 units | 1.702 MΩ, 25 units |
+| IREF at 27 C | 100.6 nA | 99.3 nA |
+| R3 string, tap spacing | 48 units, 3 units | 48 units, 3 units |
+| M1 elements (s1) | 31 and 33 fingers | 17 and 47 fingers |
+| M2 elements (s2) | 1, 2, 4, 8, 16, 32, 64, 64 fingers | the same |
+
+## Codes
+
+The tail current enters the R3 string at the tap that s3 selects. Half of IREF flows to each end, so the effective R3 of a code is the resistance from its tap to the M1 source minus the resistance from its tap to the M2 source, 2j(code + 1) units. The rounding error is the Eq. 10 value with whole K1, K2 and R3, against the code's target.
+
+| Code | VREFD | SKY130 K1 / K2 | SKY130 R3 | Rounding | SG13G2 K1 / K2 | SG13G2 R3 | Rounding |
+|---|---|---|---|---|---|---|---|
+| 0 | 25 mV | 33 / 37 | 0.387 MΩ | +0.05% | 64 / 72 | 0.408 MΩ | -0.13% |
+| 1 | 50 mV | 31 / 39 | 0.775 MΩ | +0.12% | 64 / 81 | 0.817 MΩ | -0.13% |
+| 2 | 75 mV | 64 / 90 | 1.162 MΩ | -0.10% | 47 / 67 | 1.225 MΩ | -0.06% |
+| 3 | 100 mV | 64 / 101 | 1.550 MΩ | -0.02% | 64 / 103 | 1.633 MΩ | +0.06% |
+| 4 | 125 mV | 64 / 113 | 1.937 MΩ | -0.09% | 47 / 85 | 2.042 MΩ | -0.01% |
+| 5 | 150 mV | 64 / 127 | 2.325 MΩ | +0.01% | 64 / 130 | 2.450 MΩ | -0.08% |
+| 6 | 175 mV | 64 / 142 | 2.712 MΩ | -0.06% | 64 / 146 | 2.859 MΩ | -0.12% |
+| 7 | 200 mV | 33 / 82 | 3.099 MΩ | -0.07% | 47 / 121 | 3.267 MΩ | -0.06% |
+
+Each row of the table also holds the switch map (s1[1:0], s2[7:0] and s3[7:0], most significant bit first, as in Verilog) and the elements that are on.
+
+## Mismatch budget
+
+At the 100 mV code the sizing code takes the sensitivity of VREFD to each source by finite differences of the core's equations, and the deviation of each source from the measured unit mismatch. It then adds units to the CG pair, the CG load, the PG mirror and the DVG mirror, one at a time where a unit removes the most variance for its area, until the estimate reaches 1.5% or every device reaches the cap of 128 units.
+
+| | SKY130 | SG13G2 |
+|---|---|---|
+| Estimate | 1.50% | 2.07% (not met) |
+| CG pair, CG load (units per device) | 105, 55 | 128, 128 |
+| PG mirror, DVG mirror (units per device) | 117, 87 | 128, 128 |
+| Largest fixed sources | R1A and R1B strings, M1 and M2 | Q1 and Q2 VBE (1.58 mV), R1A and R1B strings |
+| 40-sample Monte Carlo of the core deck, seeds 1 to 40 | 1.32% (35 samples) | 1.96% (37 samples) |
+| Samples in the low-current state | 5 (seeds 1, 3, 11, 18, 23) | 3 (seeds 1, 8, 11) |
+
+The SG13G2 budget cannot reach 1.5% with one npn13G2 per unit and is a listed miss. The spreads come from `pytest tests/test_core_deck.py`, which leaves the low-current samples out of them. Those samples are a listed miss on both kits until the start-up circuit exists.
+
+## Checking the table on ngspice
+
+You check a table against ngspice with
+
+```
+make check-core-sky130
+make check-core-ihp
+```
+
+The core deck (pdbgr/coredeck.py) holds the kit's bipolar units, every unit resistor of R1A, R1B, R2 and R3, the PG mirror, the CG amplifier's pair and load, the switched M1 and M2 elements with each bulk on its own source, and the DVG nMOS mirror, all at the sizes of the table. Parallel fingers are one instance with nf (SKY130) or ng (SG13G2) fingers. Both kits bin by the finger width and scale their mismatch with the whole gate area, so this is the same as separate fingers, and it keeps the operating point from stalling. Only the CG amplifier's output stage and tail are ideal.
+
+The DVG loop is held open. The deck forces VREFD at seven values around Eq. 12 and holds the mirror's output at the diode's voltage, and VREFD is where the pair's current imbalance crosses zero. A closed ideal loop of high gain sent ngspice's Newton iteration into states far from the running one, where the SKY130 resistor turns negative and the SG13G2 pMOS carries gate current. Each code is run at 27 C and at seven temperatures from -40 to 125 C.
+
+A code passes when VREFD at 27 C lies within 2% of Eq. 12, the sweep stays within 1% of the 27 C value, and the step from the code below rises. The 2% bound is the sum of what Eq. 12 leaves out: the rounding (at most 0.15%), the curvature of VBE and the change of η away from 27 C (a few tenths of a percent), and the finite gain of the CG stage (under 0.05%). It assumes that the tail carries IREF.
+
+| Result (make check-core-KIT) | SKY130 | SG13G2 |
+|---|---|---|
+| VREFD at 27 C against Eq. 12 | -1.9 to -2.6% | -0.02 to +0.20% |
+| Tail current against IREF | -3.7 to -4.2% | -0.05% |
+| Largest change over -40 to 125 C | 1.5 to 1.6% | 3.2 to 5.5% (over 6% at code 0) |
+| Steps | all rising, 24.1 to 24.5 mV | all rising, 24.9 to 25.1 mV |
+
+On SKY130 the tail source's drain sits about 0.5 V above the CG branch nodes, and the thick pMOS loses about 4% of its current there, which Eq. 12 does not see. On SG13G2 VREFD rises steeply above 100 C. Both are listed misses in signoff/pending. `make check-core-KIT` fails on anything else, and on a model error or drift whose miss is not listed.
+
+The tests (tests/test_core_deck.py) repeat the check and add three second simulations: the amplifier-offset sensitivity of the budget against the core deck with ±1 mV at the pair's gate, η against a two-point slope of the unit pMOS, and the mismatch estimate against 40 Monte Carlo samples with seeds 1 to 40. A sample whose IREF falls under 80% of nominal sits in the core's low-current state (design review, DR-4). It is counted apart and left out of the spread.
