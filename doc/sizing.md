@@ -105,7 +105,7 @@ make check-core-ihp
 
 The core deck (pdbgr/coredeck.py) holds the kit's bipolar units, every unit resistor of R1A, R1B, R2 and R3, the PG mirror, the CG amplifier's pair and load, the switched M1 and M2 elements with each bulk on its own source, and the DVG nMOS mirror, all at the sizes of the table. Parallel fingers are one instance with nf (SKY130) or ng (SG13G2) fingers. Both kits bin by the finger width and scale their mismatch with the whole gate area, so this is the same as separate fingers, and it keeps the operating point from stalling. Only the CG amplifier's output stage and tail are ideal.
 
-The DVG loop is held open. The deck forces VREFD at seven values around Eq. 12 and holds the mirror's output at the diode's voltage, and VREFD is where the pair's current imbalance crosses zero. A closed ideal loop of high gain sent ngspice's Newton iteration into states far from the running one, where the SKY130 resistor turns negative and the SG13G2 pMOS carries gate current. Each code is run at 27 C and at seven temperatures from -40 to 125 C.
+The DVG loop is held open. The deck forces VREFD at seven values around Eq. 12 and holds the mirror's output at the diode's voltage, and VREFD is where the pair's current imbalance crosses zero. A closed ideal loop of high gain sent ngspice's Newton iteration into states far from the running one, where the SKY130 resistor turns negative and the SG13G2 pMOS carries gate current. Each code is run at 27 C and at seven temperatures from -40 to 125 C (-40, -12.5, 15, 42.5, 70, 97.5 and 125 C), each temperature as its own deck. A .dc temperature sweep of the same deck stalled for many minutes at some codes on both kits, so the sweep is made of separate runs, each starting from the node voltages that the weak-inversion law gives at its temperature.
 
 A code passes when VREFD at 27 C lies within 2% of Eq. 12, the sweep stays within 1% of the 27 C value, and the step from the code below rises. The 2% bound is the sum of what Eq. 12 leaves out: the rounding (at most 0.15%), the curvature of VBE and the change of η away from 27 C (a few tenths of a percent), and the finite gain of the CG stage (under 0.05%). It assumes that the tail carries IREF.
 
