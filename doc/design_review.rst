@@ -86,7 +86,7 @@ Findings
      - The [[fault]] entries, with the arithmetic in the Faults section
      - bjt_guard_ring_removed is planted and caught, and r3_tap_table_shifted is planted against the core-deck check. The rest is planned (Faults section)
    * - DR-8 SG13G2 bipolar unit of eight npn13G2 (proposed, not built)
-     - A change to eight parallel npn13G2 per unit, made to cut the 2.84 mV VBE spread of each device, was reviewed against the specification only. At 125 C each device leaks about 85 pA from collector to substrate at every corner, 11.6% of a Q2 device's 0.73 nA, which adds 3.9 mV to delta VBE and raises IREF by 2.8 to 2.9%, over the 2% drift_100mv limit. The review also found that the spread of eight devices averages as 1/sqrt(8), so the sizing code's first budget had divided the unit's measured spread by the device count a second time.
+     - A change to eight parallel npn13G2 per unit, made to cut the 2.84 mV VBE spread of each device, was given to one reviewer with only the specification and the change, who ran ngspice decks with the kit's HBT models at the three corners. At 125 C each device leaks about 85 pA from collector to substrate at every corner, 11.6% of a Q2 device's 0.73 nA, which adds 3.9 mV to delta VBE and raises IREF by 2.8 to 2.9%, over the 2% drift_100mv limit. The review also found that the spread of eight devices averages as 1/sqrt(8), so the sizing code's first budget had divided the unit's measured spread by the device count a second time.
      - The change was not built. A unit stays one npn13G2. The budget now takes the spread of a whole unit as measured.
      - The core-deck drift run with eight devices per unit (code 1 at +5.4% at 120 C), tests/test_sizing.py for the budget
      - Rejected. The VBE spread is a listed miss (``project:miss:mismatch_budget_ihp``)

@@ -43,11 +43,9 @@ def rounded(value, digits=6):
 
 
 def deck(kit_name, title, body, control, mismatch=False):
-    lines = [f"* {title}", *spice.model_lines(kit_name, mismatch=mismatch)]
-    if mismatch:
-        lines.append(f".option seed={SEED}")
-    lines += [f".temp {T0_C:g}", *body, ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    bench = "\n".join([f"* {title}", *body, ".control", "set wr_singlescale", "set wr_vecnames", *control,
+                       ".endc", ".end"])
+    return spice.deck_with(kit_name, bench, [], temp=T0_C, mismatch=mismatch, seed=SEED if mismatch else None)
 
 
 def at(column, temps, temp_c):

@@ -1,14 +1,13 @@
 """Core deck: the sized CG and DVG around ideal amplifiers"""
 
 import argparse
-import json
 import math
 import sys
 import tempfile
 from pathlib import Path
 
 from pdbgr import devices, spice
-from pdbgr.sizing import CODES, SizingError, row
+from pdbgr.sizing import CODES, SizingError, read_json, row
 from pdbgr.targets import targets
 
 GAIN = 300
@@ -21,6 +20,7 @@ LOW_CURRENT = 0.8
 POINTS = 7
 DRIFT_LIMIT_PCT = 1.0
 MODEL_ERROR_PCT = 2.0
+LISTABLE = ("model_error", "drift")
 
 
 class CoreError(RuntimeError):
@@ -28,13 +28,10 @@ class CoreError(RuntimeError):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CoreError(f"{path}: no such sizing table")
     try:
-        table = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise CoreError(f"{path}: not a readable sizing table ({error})") from None
+        table = read_json(path, "sizing table")
+    except SizingError as error:
+        raise CoreError(str(error)) from None
     for key in ("kit", "fixed", "codes", "mismatch_budget"):
         if key not in table:
             raise CoreError(f"{path}: the sizing table has no {key}")
@@ -176,16 +173,13 @@ def deck(table, code, temp=REFERENCE_C, mismatch=False, seed=None, offset=0.0):
     kit_name = table["kit"]
     entry = row(table, code)
     title = f"* pdbgr core of {kit_name} at code {code}, {temp:g} C" + (f", mismatch sample {seed}" if mismatch else "")
-    head = [title, *spice.model_lines(kit_name, mismatch=mismatch)]
-    if mismatch:
-        head.append(f".option seed={seed}")
-    head.append(f".temp {temp:g}")
     span = MC_SPAN_PCT if mismatch else SPAN_PCT
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"dc {sweep(entry, span)}",
                "let imbalance = i(ebalance)", "let iref = i(vsense_a)", "let itail = i(vsense_t)",
                "wrdata balance.txt imbalance iref itail"]
     body = netlist(table, code, offset, temp)
-    return "\n".join([*head, *body, *control, ".endc", ".end"]) + "\n"
+    bench = "\n".join([title, *body, *control, ".endc", ".end"])
+    return spice.deck_with(kit_name, bench, [], temp=temp, mismatch=mismatch, seed=seed if mismatch else None)
 
 
 def crossing(forced, imbalance):
@@ -231,18 +225,26 @@ def judge(table, results):
         if not sweep_mv:
             raise CoreError(f"code {code}: the sweep over temperature is empty")
         error = drift = step = None
-        if value is not None:
+        misses = {}
+        if value is None:
+            misses["balance"] = f"outside the model error (no balance within {SPAN_PCT:g}% of Eq. 12)"
+        else:
             error = (value - expected) / expected * 100
             if None not in sweep_mv:
                 drift = max(abs(point - value) for point in sweep_mv) / value * 100
             if below is not None:
                 step = value - below
-        passed = (error is not None and abs(error) <= MODEL_ERROR_PCT and drift is not None
-                  and drift <= DRIFT_LIMIT_PCT and (code == 0 or (step is not None and step > 0)))
+            if abs(error) > MODEL_ERROR_PCT:
+                misses["model_error"] = f"outside the model error ({error:+.2f}%)"
+            if drift is None or drift > DRIFT_LIMIT_PCT:
+                misses["drift"] = ("over the drift limit (" + (f"beyond {SPAN_PCT:g}% of Eq. 12" if drift is None
+                                                              else f"{drift:.2f}%") + ")")
+            if code > 0 and (step is None or step <= 0):
+                misses["step"] = "not rising"
         verdicts.append({"code": code, "vrefd_mv": value, "eq12_mv": expected, "error_pct": error,
                          "drift_pct": drift, "step_mv": step, "sweep_mv": sweep_mv,
                          "iref_na": found.get("iref", 0) * 1e9, "itail_na": found.get("itail", 0) * 1e9,
-                         "passed": passed})
+                         "misses": misses, "passed": not misses})
         below = value
     return verdicts
 
@@ -297,35 +299,25 @@ def line(verdict):
             f" -- {'pass' if verdict['passed'] else 'FAIL'}")
 
 
-def listed_misses(pending):
-    """The project's listed misses of the core deck, by kit and kind."""
+def listed_misses(pending, prefix="project:miss:core_"):
+    """Keys of the pending list that begin with prefix, without it."""
     path = Path(pending)
     if not path.is_file():
         raise CoreError(f"{path}: no pending list")
     keys = set()
     for line in path.read_text().splitlines():
         words = line.split()
-        if words and words[0].startswith("project:miss:core_"):
-            keys.add(words[0][len("project:miss:core_"):])
+        if words and words[0].startswith(prefix):
+            keys.add(words[0][len(prefix):])
     return keys
 
 
 def failures(table, verdicts, listed=frozenset()):
     """Each failing code with its reasons; a model error or drift listed as a miss of the kit is left out."""
-    kit_name = table["kit"]
     found = {}
     for verdict in verdicts:
-        reasons = []
-        if verdict["vrefd_mv"] is None:
-            reasons.append(f"outside the model error (no balance within {SPAN_PCT:g}% of Eq. 12)")
-        else:
-            if abs(verdict["error_pct"]) > MODEL_ERROR_PCT and f"{kit_name}_model_error" not in listed:
-                reasons.append("outside the model error")
-            drifting = verdict["drift_pct"] is None or verdict["drift_pct"] > DRIFT_LIMIT_PCT
-            if drifting and f"{kit_name}_drift" not in listed:
-                reasons.append("over the drift limit")
-            if verdict["code"] > 0 and (verdict["step_mv"] is None or verdict["step_mv"] <= 0):
-                reasons.append("not rising")
+        reasons = [text for kind, text in verdict["misses"].items()
+                   if not (kind in LISTABLE and f"{table['kit']}_{kind}" in listed)]
         if reasons:
             found[verdict["code"]] = reasons
     return found
@@ -348,7 +340,7 @@ def main(argv=None):
         return 1
     for verdict in verdicts:
         print(f"core: {table['kit']} {line(verdict)}")
-    for kind in ("model_error", "drift"):
+    for kind in LISTABLE:
         if f"{table['kit']}_{kind}" in listed:
             print(f"core: {table['kit']}: {kind.replace('_', ' ')} is a listed miss (project:miss:core_{table['kit']}_{kind})")
     failed = failures(table, verdicts, listed)

@@ -10,6 +10,7 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from pdbgr.characterise import BOLTZMANN_OVER_Q, KELVIN, rounded
+from pdbgr.devices import device
 from pdbgr.spice import SimulationError
 from pdbgr.targets import targets
 
@@ -55,15 +56,18 @@ def bits(on, width):
 
 # input
 
-def load_devices(path):
+def read_json(path, what):
     path = Path(path)
     if not path.is_file():
-        raise SizingError(f"{path}: no such parameter file")
+        raise SizingError(f"{path}: no such {what}")
     try:
-        data = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except json.JSONDecodeError as error:
-        raise SizingError(f"{path}: not a readable parameter file ({error})") from None
-    return check_devices(data, path)
+        raise SizingError(f"{path}: not a readable {what} ({error})") from None
+
+
+def load_devices(path):
+    return check_devices(read_json(path, "parameter file"), path)
 
 
 def check_devices(data, where="parameters"):
@@ -117,7 +121,7 @@ def fixed_part(kit_name, parameters):
         raise SizingError(f"{kit_name}: no unit resistor between {goal['unit_ohm_min']:g} and "
                           f"{goal['unit_ohm_max']:g} ohm fits R1 = {r1_ideal:g} ohm")
     _, spacing, r1_units = best
-    grid = 0.005
+    grid = device(kit_name, "grid_um")
     width, sheet, end = res["width_um"], res["sheet_ohm_per_square"], res["end_ohm"]
     length = round((r1_ideal / r1_units - 2 * end) * width / sheet / grid) * grid
     unit = sheet * length / width + 2 * end

@@ -10,12 +10,9 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 def listed_misses():
     """Keys of the project's listed misses in signoff/pending."""
-    keys = set()
-    for line in (ROOT / "signoff/pending").read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("project:miss:"):
-            keys.add(words[0])
-    return keys
+    from pdbgr.coredeck import listed_misses as keys
+
+    return {"project:miss:" + key for key in keys(ROOT / "signoff/pending", "project:miss:")}
 
 
 def judge_listed(key, failures):

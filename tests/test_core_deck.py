@@ -30,23 +30,20 @@ def core(request, tmp_path_factory):
 
 def test_every_code_balances_and_rises(core):
     kit, data, verdicts = core
-    assert all(verdict["vrefd_mv"] is not None for verdict in verdicts)
-    assert all(verdict["step_mv"] > 0 for verdict in verdicts[1:])
+    assert not [verdict["misses"] for verdict in verdicts if {"balance", "step"} & set(verdict["misses"])]
 
 
 def test_model_error_of_eq12(core):
     kit, data, verdicts = core
-    failures = [f"code {verdict['code']} {verdict['error_pct']:+.2f}%" for verdict in verdicts
-                if abs(verdict["error_pct"]) > coredeck.MODEL_ERROR_PCT]
+    failures = [f"code {verdict['code']} {verdict['misses']['model_error']}" for verdict in verdicts
+                if "model_error" in verdict["misses"]]
     judge_listed(f"project:miss:core_{kit}_model_error", failures)
 
 
 def test_drift_over_temperature(core):
     kit, data, verdicts = core
-    failures = [f"code {verdict['code']} " + ("beyond the sweep" if verdict["drift_pct"] is None
-                                              else f"{verdict['drift_pct']:.2f}%")
-                for verdict in verdicts if verdict["drift_pct"] is None
-                or verdict["drift_pct"] > coredeck.DRIFT_LIMIT_PCT]
+    failures = [f"code {verdict['code']} {verdict['misses']['drift']}" for verdict in verdicts
+                if "drift" in verdict["misses"]]
     judge_listed(f"project:miss:core_{kit}_drift", failures)
 
 
@@ -75,12 +72,11 @@ def test_eta_from_a_two_point_slope(kit, tmp_path):
             devices.mos(kit, "pmos", "low", "low", "low", "vdd", "vdd"), f"ilow low 0 {low:g}",
             ".control", "op", "let vsg_high = v(vdd) - v(high)", "let vsg_low = v(vdd) - v(low)",
             'echo "vsg_high = $&vsg_high"', 'echo "vsg_low = $&vsg_low"', ".endc", ".end"]
-    deck = "\n".join([f"* eta of the {kit} unit pMOS", *spice.model_lines(kit), ".temp 27", *body]) + "\n"
-    printed = spice.run(deck, tmp_path, kit)
+    printed = spice.run(spice.deck_with(kit, "\n".join([f"* eta of the {kit} unit pMOS", *body]), []), tmp_path, kit)
 
     # weak inversion: VSG rises by eta UT ln(I1 / I2)
     eta = (printed["vsg_high"] - printed["vsg_low"]) / (thermal_voltage(27) * math.log(high / low))
-    print(f"eta: {kit} {eta:.4f} by hand, {parameters['eta']:.4f} in the parameters")
+    print(f"eta: {kit} {eta:.4f} from the two-point slope, {parameters['eta']:.4f} in the parameters")
     assert 1.0 < eta < 2.5
     assert eta == pytest.approx(parameters["eta"], rel=0.01)
 

@@ -46,7 +46,7 @@ The figures below come from `make design` on this machine (tt, 27 C).
 
 Note that ngspice ignores the temperature coefficient of the SKY130 resistor body, because the kit writes the body as a voltage-dependent expression, so the measured TC is near zero. Only resistor ratios enter VREFD, so this does not move the table.
 
-SG13G2's mismatch model gives every npn13G2 a 10% area spread whatever its size, so only devices in parallel reduce the VBE spread. A unit of eight devices was reviewed and rejected because of its collector leakage at 125 C (design review, finding DR-8).
+SG13G2's mismatch model gives every npn13G2 a 10% area spread whatever its size, so only devices in parallel reduce the VBE spread. A unit of eight devices was rejected because a review run with the kit's HBT models showed about 85 pA of collector leakage per device at 125 C (design review, finding DR-8).
 
 ## The fixed part
 
