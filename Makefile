@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 TOOLS := ngspice magic netgen klayout yosys iverilog verilator openroad signoff
 KITS := sky130 ihp
 
-.PHONY: all test tools build design $(KITS:%=design-%) $(KITS:%=check-core-%) layout-sky130 check-layout-sky130 signoff clean
+.PHONY: all test tools build design $(KITS:%=design-%) $(KITS:%=check-core-%) netlist $(KITS:%=netlist-%) $(KITS:%=netlist-files-%) headroom $(KITS:%=headroom-%) layout-sky130 check-layout-sky130 signoff clean
 
 all: build
 	$(MAKE) signoff
@@ -19,7 +19,7 @@ $(VENV)/.done: requirements.txt
 tools: $(VENV)/.done
 	$(PY) -m pdbgr.tools $(TOOLS)
 
-build: tools design layout-sky130 check-layout-sky130
+build: tools design netlist headroom layout-sky130 check-layout-sky130
 
 # device parameters and the design table of each kit
 design: $(KITS:%=design-%)
@@ -31,6 +31,22 @@ $(KITS:%=design-%): design-%: $(VENV)/.done
 # every code of a design table on the core deck
 $(KITS:%=check-core-%): check-core-%: $(VENV)/.done
 	$(PY) -m pdbgr.coredeck build/design/sizing_$*.json
+
+# pdbgr_core netlists and their bench decks from the committed design tables, then their rules
+netlist: $(KITS:%=netlist-%)
+
+$(KITS:%=netlist-%): netlist-%: netlist-files-%
+	$(PY) -m pdbgr.netcheck $* design/sizing_$*.json build/netlist/pdbgr_core_$*.spice
+
+$(KITS:%=netlist-files-%): netlist-files-%: $(VENV)/.done
+	$(PY) -m pdbgr.netlist $* design/sizing_$*.json build/netlist/pdbgr_core_$*.spice
+	$(PY) -m pdbgr.benches $* design/sizing_$*.json build/benches
+
+# headroom, supply current and VOUT1 leakage of each netlist
+headroom: $(KITS:%=headroom-%)
+
+$(KITS:%=headroom-%): headroom-%: netlist-%
+	$(PY) -m pdbgr.headroom $* design/sizing_$*.json build/netlist/pdbgr_core_$*.spice build/design/headroom_$*.md
 
 layout-sky130: $(VENV)/.done
 	$(PY) -m pdbgr.build sky130 build/sky130

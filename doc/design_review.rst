@@ -3,7 +3,7 @@ Design review findings
 
 The pdbgr block gives a floating reference VREFD = VOUT2 - VOUT1 in eight codes from 25 mV to 200 mV, after the PD-BGR of "Programmable Differential Bandgap Reference Circuit for Ultra-Low-Power CMOS LSIs" (Sect. 2). This document is the project's table of the findings of the "Design review of the pdbgr plan". Each finding is given with its failing case, its fix, the test or run that covers it and where it stands. An item is either built and passing or planned, and a planned item names the keys of signoff/pending that hold it. Equation numbers refer to the paper.
 
-Only one cell is built so far, the SKY130 BJT array (bjt_array). Q1 is placed in the centre of eight Q2 units, and a substrate guard ring closes the array. The sizing code (pdbgr/sizing.py) and its core-deck check (pdbgr/coredeck.py) exist for both kits. Nothing of the netlists, the amplifiers, the start-up circuit, the decoder or the other cells exists yet.
+Only one cell is laid out so far, the SKY130 BJT array (bjt_array). Q1 is placed in the centre of eight Q2 units, and a substrate guard ring closes the array. The sizing code (pdbgr/sizing.py) and its core-deck check (pdbgr/coredeck.py) exist for both kits, and so do the transistor-level netlists of pdbgr_core written from the sizing tables (pdbgr/netlist.py, described in doc/netlist.md). The decoder, the level shifters, the top netlist and every other layout are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -32,9 +32,24 @@ Only one cell is built so far, the SKY130 BJT array (bjt_array). Q1 is placed in
    * - Core deck at every code
      - make check-core-sky130, make check-core-ihp, tests/test_core_deck.py
      - Every code balances and every step rises. SKY130 misses the 2% model error and both kits miss the 1% drift limit (listed misses)
+   * - pdbgr_core netlists (cells/sky130/pdbgr_core.spice, cells/ihp/pdbgr_core.spice)
+     - make netlist, the netlist rules (pdbgr/netcheck.py, tests/test_netlist.py) and [[rebuilt]]
+     - Written, every rule passing on both kits
+   * - Trim bench on the schematic
+     - ``signoff run`` and ``signoff sim ... trim --schematic``, tests/test_benches.py
+     - code_accuracy and code_steps met at tt on both kits (0.80% and 0.12%)
+   * - Drift bench on the schematic
+     - ``signoff run`` at the three corners
+     - Not met. SKY130 sweeps hold points that ngspice did not converge, SG13G2 misses 2% at 125 C at tt and finds no operating point at the 1.8 V corners
+   * - Headroom report (design/headroom_sky130.md, design/headroom_ihp.md)
+     - make headroom and [[rebuilt]]
+     - Written. Conditions without an operating point are listed in it
    * - r3_tap_table_shifted
-     - Planted fault, core-deck check
-     - Planted. The entry against spec code_accuracy waits for the netlist
+     - Planted fault in the netlist, schematic trim bench
+     - Caught by spec code_accuracy on both kits
+   * - q2_four_units
+     - Planted fault in the netlist template, schematic trim bench
+     - Caught by spec code_accuracy on both kits. The entry against drift_100mv waits for a drift bench that passes
    * - startup_mismatch row
      - Written in both configurations
      - Pending
@@ -54,12 +69,12 @@ Findings
      - With one well the R3 term of Eq. 9 is multiplied by n, and a SKY130 test pair went from 262 to 241 mV over 1.8 to 3.6 V, 11.7 mV/V against the 5 mV/V line_regulation limit
      - Every M1 finger in a well tied to the M1 source and every M2 finger in a well tied to the M2 source, well groups in ABBA order with equal well areas, η extracted with the bulk at the source
      - LVS of the pair with its bulk pins, a netlist test that every finger has its bulk on its own source net, the trim bench against Eq. 12
-     - Planned (``project:cell:cc_pair``, ``project:code:netlist``, ``project:bench:trim``, ``pdbgr_sky130:spec:line_regulation``, ``pdbgr_ihp:spec:line_regulation``). η is extracted with the bulk at the source (pdbgr/characterise.py), and the core deck ties every finger's bulk to its own source.
+     - The netlist rule holds every M1 and M2 element's bulk on its own source on both kits (pdbgr/netcheck.py, tests/test_netlist.py), and the trim bench lies within 0.8% of Eq. 12 at tt. η is extracted with the bulk at the source (pdbgr/characterise.py). Planned (``project:cell:cc_pair``, ``project:bench:line``, ``pdbgr_sky130:spec:line_regulation``, ``pdbgr_ihp:spec:line_regulation``)
    * - DR-2 CG amplifier cannot reach PG
      - A one-stage amplifier with a pMOS pair at 0.3 V stops near 1.3 V, while PG sits near 2.3 V at 3.3 V, and line regulation needs 66 dB at ff and 125 C
      - Two gain stages or a folded cascode with a pMOS output, 66 dB or more at ff and 125 C, 150 nA for both stages, compensation from PG to VDD
      - Headroom report at 1.8 and 3.6 V at both extreme corners, an .op of the amplifier output at 1.8 and 3.6 V, the line and psrr benches
-     - Planned (``project:cell:amplifiers``, ``project:code:headroom``, ``project:bench:line``, ``project:bench:psrr``, ``pdbgr_sky130:spec:line_regulation``, ``pdbgr_ihp:spec:line_regulation``, ``project:stretch:psrr_1khz``)
+     - The CG amplifier of the netlist has two stages, its output PG within 0.19 V of neither rail on SKY130 at every converged condition of the headroom report. The report flags 0.14 V on SG13G2 at ff 125 C, and it has no operating point at several conditions. The 66 dB DC gain is not measured. Planned (``project:cell:amplifiers``, ``project:code:headroom``, ``project:bench:line``, ``project:bench:psrr``, ``pdbgr_sky130:spec:line_regulation``, ``pdbgr_ihp:spec:line_regulation``, ``project:stretch:psrr_1khz``)
    * - DR-3 No mismatch budget
      - Unit-sized devices give 4 to 10% sigma/mean at the 100 mV code against the 2% monte_carlo limit
      - The sizing code computes each sensitivity and each source's deviation from the kit's mismatch models and sizes the CG pair and load, the DVG mirror and the PG mirror for 1.5%, with R1B / R1 kept at 0.40 to 0.45
@@ -79,12 +94,12 @@ Findings
      - A patch to a primitive's description changes the layout and the schematic alike, so LVS stays clean and misses the dropped-finger fault
      - The Jinja2 netlist written from the sizing table is the one schematic for LVS and every bench, and a primitive's own subcircuit serves only its unit tests
      - Schematic entries of the sign-off configurations, the dropped-finger fault failing lvs
-     - The first cell follows the rule. bjt_array passes lvs against its own SPICE schematic (cells/sky130/bjt_array.spice), written apart from the layout code. Planned (``project:code:netlist``, ``project:fault:m2_finger_dropped``)
+     - bjt_array passes lvs against its own SPICE schematic (cells/sky130/bjt_array.spice), written apart from the layout code. The Jinja2 netlist of pdbgr_core is the schematic of the sign-off cell pdbgr_core and of every bench. Planned (``project:fault:m2_finger_dropped``)
    * - DR-7 Faults their checks cannot catch
      - A moved R3 tap, M = 4 in the sizing input and a dropped M2 finger each pass every spec row
      - Each patch names the check that its arithmetic shows will fail, and M is changed in the drawing or the netlist template, never in the sizing input
      - The [[fault]] entries, with the arithmetic in the Faults section
-     - bjt_guard_ring_removed is planted and caught, and r3_tap_table_shifted is planted against the core-deck check. The rest is planned (Faults section)
+     - bjt_guard_ring_removed is caught, and r3_tap_table_shifted and q2_four_units are caught by code_accuracy on the schematic. The rest is planned (Faults section)
    * - DR-8 SG13G2 bipolar unit of eight npn13G2 (proposed, not built)
      - A change to eight parallel npn13G2 per unit, made to cut the 2.84 mV VBE spread of each device, was given to one reviewer with only the specification and the change, who ran ngspice decks with the kit's HBT models at the three corners. At 125 C each device leaks about 85 pA from collector to substrate at every corner, 11.6% of a Q2 device's 0.73 nA, which adds 3.9 mV to delta VBE and raises IREF by 2.8 to 2.9%, over the 2% drift_100mv limit. The review also found that the spread of eight devices averages as 1/sqrt(8), so the sizing code's first budget had divided the unit's measured spread by the device count a second time.
      - The change was not built. A unit stays one npn13G2. The budget now takes the spread of a whole unit as measured.
@@ -94,7 +109,12 @@ Findings
      - On the core deck the DVG tail runs 3.7 to 4.2% under IREF, because its drain sits at the R3 tap, about 0.5 V above the CG branch nodes, and the 5/5 um thick pMOS in weak inversion loses current with drain voltage (3.5% in a single-device run, 1.8% with two devices in series). VREFD reads 1.9 to 2.6% under Eq. 12. SG13G2's tail is within 0.06%.
      - For the netlist: a longer or cascoded tail source, or a matched drain voltage in the CG branches
      - make check-core-sky130, tests/test_core_deck.py::test_model_error_of_eq12
-     - Open (``project:miss:core_sky130_model_error``)
+     - Fixed in the netlist by cascodes in the CG branches with their gates at VOUT1, so that the PG mirror drains sit near the tail's drain. The SKY130 trim bench then reads +0.2 to +0.8% against Eq. 12. The core deck, which keeps the sizing check without cascodes, still misses (``project:miss:core_sky130_model_error``)
+   * - DR-10 Netlist review of the circuit beyond the plan
+     - The netlist adds CG cascodes with gates at VOUT1, a start-up comparator of Q1 against a replica bipolar unit, a two-stage CG amplifier with 24 pF Miller compensation, and PD pulls. One reviewer had only the specification and this change and ran SKY130 decks. (1) The comparator runs on 1 to 3 nA, hangs between 0.6 and 1.2 V and holds the pull while IREF is above nominal, so tt and ss_cold_1v8 do not settle within 1 ms and 2 ms, and ss_cold_1v8 cycles between 50 and 150 mV. (2) At ss_cold_1v8 the pull turns on 0.7 mV of Q1's VBE below the operating point. (3) From a forced zero-current state IREF stays at zero at all three corners, because at VGS = 0 both comparator nMOS carry fA to pA. (4) Where the block settles, 1% takes 570 to 660 us at ff_hot_1v8 and 498 us at tt, against 200 us. The CG loop crosses 0 dB at 2.3 kHz (tt) and 1.6 kHz (ff). (5) With the select ports driven at a VDDD of 1.8 V and VDD at 3.3 V, the s3 and PD inverters draw 7 to 14 uA
+     - (1) to (3) a start-up of another kind, a latch biased at tens of nA or a one-shot kick with a fixed pull-up on sn; (2) half the replica current; (4) a CG crossover near 10 kHz; (5) none for pdbgr_core, whose select ports are at VDD level by design, and the top cell level-shifts them
+     - The startup bench and the start-up rows, the loop bench; for (5) the current bench of the top cell
+     - Open. (1) to (4) stand as listed items (``project:cell:startup``, ``project:bench:startup``, the startup rows of both kits). The cascodes at VOUT1 moved the CG crossover by 2%, and the headroom at ss_cold_1v8 with a kick in place of the comparator was 0.41 V on the PG mirror and 0.30 V or more on the tail, both without fault
 
 Faults
 ------

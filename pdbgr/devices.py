@@ -14,6 +14,8 @@ DEVICES = {
         "resistor_width_um": 0.69,
         "grid_um": 0.005,
         "bjt": "sky130_fd_pr__pnp_05v5_W3p40L3p40",
+        "capacitor": "sky130_fd_pr__cap_mim_m3_1",
+        "cap_ff_per_um2": 2.0,
     },
     "ihp": {
         "pmos": "sg13_hv_pmos",
@@ -22,6 +24,8 @@ DEVICES = {
         "resistor_width_um": 0.5,
         "grid_um": 0.005,
         "bjt": "npn13G2",
+        "capacitor": "cap_cmim",
+        "cap_ff_per_um2": 1.5,
     },
 }
 
@@ -84,3 +88,61 @@ def operating_point(kit_name, kind, name):
     if kit_name == "sky130":
         return f"@m.x{name}.m{model}".lower()
     return f"@n.x{name}.n{model}".lower()
+
+
+class Adapter:
+    """Device lines of one kit for the netlist templates, with the ground net named."""
+
+    def __init__(self, kit_name, vss="VSS"):
+        known(kit_name)
+        self.kit = kit_name
+        self.vss = vss
+
+    def mos(self, kind, name, drain, gate, source, bulk, width=UNIT_W_UM, length=UNIT_L_UM, fingers=1):
+        """One transistor of fingers parallel fingers, each width by length um."""
+        if fingers < 1:
+            raise ValueError(f"{name}: a device needs at least one finger, not {fingers}")
+        model = device(self.kit, kind)
+        total = width * fingers
+        if self.kit == "sky130":
+            extra = f" nf={fingers}" if fingers > 1 else ""
+            return f"X{name} {drain} {gate} {source} {bulk} {model} w={total:g} l={length:g}{extra}"
+        return f"X{name} {drain} {gate} {source} {bulk} {model} w={total:g}u l={length:g}u ng={fingers}"
+
+    def resistor(self, name, end1, end2, length):
+        model = device(self.kit, "resistor")
+        if self.kit == "sky130":
+            return f"X{name} {end1} {end2} {self.vss} {model} l={length:g}"
+        width = device(self.kit, "resistor_width_um")
+        return f"X{name} {end1} {end2} {self.vss} {model} w={width:g}u l={length:g}u"
+
+    def is_resistor(self, line):
+        return device(self.kit, "resistor") in line.split()
+
+    def resistor_inner(self, name, end1, end2):
+        """Inner nodes of one unit resistor that a .nodeset can reach, with the end each sits near."""
+        if self.kit == "sky130":
+            return [(f"x{name}.x0.t1".lower(), end1), (f"x{name}.x0.t2".lower(), end2)]
+        return []
+
+    def string(self, prefix, first, last, units, length):
+        """Unit resistors in series; the inner nodes are prefix_1 to prefix_(units-1)."""
+        if units < 1:
+            raise ValueError(f"{prefix}: a string needs at least one unit, not {units}")
+        nodes = [first] + [f"{prefix}_{index}" for index in range(1, units)] + [last]
+        return "\n".join(self.resistor(f"{prefix}{index}", nodes[index], nodes[index + 1], length)
+                         for index in range(units))
+
+    def bjt(self, name, node):
+        model = device(self.kit, "bjt")
+        if self.kit == "sky130":
+            return f"X{name} {self.vss} {self.vss} {node} {model}"
+        return f"X{name} {node} {node} {self.vss} {self.vss} {model} Nx=1 le=0.9u we=0.07u selft=0"
+
+    def capacitor(self, name, top, bottom, picofarads):
+        """A square MIM capacitor of about picofarads, top plate first."""
+        model = device(self.kit, "capacitor")
+        side = round((picofarads * 1e3 / device(self.kit, "cap_ff_per_um2")) ** 0.5, 1)
+        if self.kit == "sky130":
+            return f"X{name} {top} {bottom} {model} w={side:g} l={side:g}"
+        return f"X{name} {top} {bottom} {model} w={side:g}u l={side:g}u"

@@ -40,7 +40,8 @@ def model_lines(kit_name, process="tt", mismatch=False):
     folder = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
     end = "_mismatch" if mismatch else ""
     passive = {"tt": "typ", "ss": "wcs", "ff": "bcs"}[process]
-    sections = {"MOShv": f"mos_{process}{end}", "RES": f"res_{passive}{end}", "HBT": f"hbt_{passive}{end}"}
+    sections = {"MOShv": f"mos_{process}{end}", "RES": f"res_{passive}{end}", "HBT": f"hbt_{passive}{end}",
+                "CAP": f"cap_{passive}{end}"}
     lines = []
     for name, section in sections.items():
         library = folder / f"corner{name}.lib"

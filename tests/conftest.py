@@ -26,3 +26,7 @@ def judge_listed(key, failures):
         pytest.fail(f"{'; '.join(failures)} (not listed as {key} in signoff/pending)")
     if listed:
         pytest.fail(f"{key} is listed in signoff/pending but the case passes; remove the row")
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "quick: a single short ngspice run, kept in the quick selection")

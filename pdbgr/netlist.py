@@ -1,0 +1,224 @@
+"""pdbgr netlists from the sizing table"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import jinja2
+
+from pdbgr.devices import Adapter
+from pdbgr.sizing import CODES, SizingError, read_json, row
+from pdbgr.spice import SimulationError, known
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "templates"
+
+# devices that the mismatch budget does not size
+CASCODE_FINGERS = 16
+OUT_LENGTH_UM = 1.25
+DVG_OUT_LENGTH_UM = 2.5
+MILLER_CG_PF = 24.0
+MILLER_DVG_PF = 4.0
+PG_CAP_PF = 2.0
+ZERO_UNITS = 6
+SWITCH_WIDTH_UM = 1.0
+LOGIC_LENGTH_UM = 1.0
+TAP_LENGTH_UM = 1.0
+VOUT1_SWITCH_LENGTH_UM = 4.0
+VOUT2_SWITCH_LENGTH_UM = 1.0
+SENSE = (2.0, 5.0)
+HYSTERESIS = (0.5, 10.0)
+# IREF over the replica current: Q1 must carry 2.6 times the replica current, because the
+# reference side of the comparator is twice as wide, so the core is released near 80% of IREF
+REPLICA_SHARE = 21
+PULL_LENGTH_UM = 20.0
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def select_ports(table):
+    """The select ports of pdbgr_core, most significant bit first per bus."""
+    fixed = table["fixed"]
+    names = [f"s1_{bit}" for bit in reversed(range(len(fixed["m1_elements"])))]
+    names += [f"s2_{bit}" for bit in reversed(range(len(fixed["m2_elements"])))]
+    names += [f"s3_{bit}" for bit in reversed(range(CODES))]
+    return names
+
+
+def ports(table):
+    return ["VDD", "VSS", "VOUT1", "VOUT2", "pd", *select_ports(table)]
+
+
+def select_levels(table, code):
+    """Each select port's level (0 or 1) at a code, from the table's bit strings."""
+    entry = row(table, code)
+    levels = {}
+    for bus in ("s1", "s2", "s3"):
+        word = entry[bus]
+        for position, bit in enumerate(word):
+            if bit not in "01":
+                raise NetlistError(f"code {code}: {bus} = {word} is not a bit string")
+            levels[f"{bus}_{len(word) - 1 - position}"] = int(bit)
+    return levels
+
+
+def tap_node(index):
+    return "sm2" if index == 0 else f"r3_{index}"
+
+
+def context(table):
+    kit = table.get("kit")
+    known(kit)
+    fixed = table["fixed"]
+    sizes = table["mismatch_budget"]["sizes"]
+    for code in range(CODES):
+        row(table, code)
+    taps = fixed["r3_taps_from_m2_source"]
+    if len(taps) != CODES:
+        raise NetlistError(f"the table gives {len(taps)} R3 taps, not {CODES}")
+    bias_sink = max(1, sizes["cg_load"] // 5)
+    return {
+        "kit": kit, "d": Adapter(kit), "fixed": fixed, "sizes": sizes, "codes": CODES,
+        "ports": " ".join(select_ports(table)), "length": fixed["unit_length_um"],
+        "per_unit": fixed["bjt_devices_per_unit"], "q2_units": fixed["m"],
+        "cascode": CASCODE_FINGERS, "amp_tail": max(1, round(sizes["pg_mirror"] / 2)),
+        "out_length": OUT_LENGTH_UM, "bias_sink": bias_sink, "load_ratio": round(4 * sizes["cg_load"] / bias_sink),
+        "miller_cg_pf": MILLER_CG_PF, "miller_dvg_pf": MILLER_DVG_PF, "pg_cap_pf": PG_CAP_PF,
+        "zero_units": ZERO_UNITS, "dvg_out_length": DVG_OUT_LENGTH_UM,
+        "tap_nodes": [tap_node(index) for index in taps],
+        "switch_width": SWITCH_WIDTH_UM, "logic_length": LOGIC_LENGTH_UM, "tap_length": TAP_LENGTH_UM,
+        "vout1_length": VOUT1_SWITCH_LENGTH_UM,
+        "pair": [
+            {"name": "m1", "elements": fixed["m1_elements"], "drain": "d1", "gate": "VOUT1", "source": "sm1",
+             "select": "s1_", "switch_length": VOUT1_SWITCH_LENGTH_UM},
+            {"name": "m2", "elements": fixed["m2_elements"], "drain": "d2", "gate": "VOUT2", "source": "sm2",
+             "select": "s2_", "switch_length": VOUT2_SWITCH_LENGTH_UM},
+        ],
+        "replica": max(1, round(sizes["pg_mirror"] / REPLICA_SHARE)),
+        "sense": SENSE, "hysteresis_width": HYSTERESIS[0], "hysteresis_length": HYSTERESIS[1],
+         "pull_length": PULL_LENGTH_UM,
+        "pulled": ["VOUT1", "VOUT2", "ob", "d1"],
+    }
+
+
+def operating_guess(table, code, temp=27.0, vdd=3.3, pd=False):
+    """Every node voltage of the running block, from the core's weak-inversion guess.
+
+    The kit's resistor models have inner nodes, and the switched gates follow the select lines,
+    so the guess reads both from the rendered netlist. A partial guess leaves ngspice's Newton
+    iteration far from the solution and costs thousands of gmin steps."""
+    from pdbgr.coredeck import operating_guess as core_guess
+    from pdbgr.targets import targets
+
+    entry = row(table, code)
+    core = core_guess(table, entry, temp)
+    shift = vdd - targets(table["kit"])["vdd"]
+    renamed = {"s1": "sm1", "s2": "sm2", "tail_i": "tail", "vout1": "VOUT1", "vout2": "VOUT2"}
+    guess = {renamed.get(node, node): volts for node, volts in core.items()}
+    guess["pg"] += shift
+    guess.update({"VDD": vdd, "VSS": 0.0, "pd": 0.0, "ma": guess["sm2"] + 0.1, "mb": guess["sm2"] + 0.1,
+                  "bp": guess["pg"], "sn": 0.0, "run": vdd, "sh": 0.0, "vr": guess["na"] - 0.02,
+                  "sm": guess["pg"], "pdb": vdd, "sp": 0.0, "zcg": guess["ob"], "zdvg": guess["d1"]})
+    levels = select_levels(table, code)
+    guess.update({port: vdd * level for port, level in levels.items()})
+    for line in render(table).splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        name = words[0][1:]
+        # switched gates: on at the gate line, off at the device's source
+        for side, gate, source in (("m1", "VOUT1", "sm1"), ("m2", "VOUT2", "sm2")):
+            if name.startswith(side + "pass"):
+                select, element = words[2], words[3]
+                guess[element] = guess[gate] if levels[select] else guess[source]
+        if name.startswith("s3inp"):
+            guess[words[1]] = 0.0 if levels[words[2]] else vdd
+    # strings: linear between their ends
+    for prefix, first, last in (("rzcg", "zcg", "ob"), ("rzdvg", "zdvg", "d1")):
+        units = ZERO_UNITS
+        for index in range(1, units):
+            guess[f"{prefix}_{index}"] = guess[first] + (guess[last] - guess[first]) * index / units
+    for line in render(table).splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and Adapter(table["kit"]).is_resistor(line):
+            for inner, end in Adapter(table["kit"]).resistor_inner(words[0][1:], words[1], words[2]):
+                guess[inner] = guess[end]
+    missing = [node for node in nets(render(table)) if node not in guess]
+    if missing:
+        raise NetlistError(f"no operating guess for nodes {', '.join(sorted(missing)[:8])}")
+    return guess
+
+
+def nets(text):
+    """Every net of the subcircuit's device lines, inner resistor nodes aside."""
+    found = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X"):
+            found.update(word for word in words[1:] if "=" not in word and not word.startswith("sky130_")
+                         and word not in ("sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "npn13G2", "cap_cmim"))
+    return found
+
+
+def nodeset_lines(table, code, instance="xdut", temp=27.0, vdd=3.3, outputs=("VOUT1", "VOUT2")):
+    """.nodeset lines for an instance of pdbgr_core whose outputs the bench names outputs."""
+    guess = operating_guess(table, code, temp, vdd)
+    outer = set(ports(table))
+    names = [f"v({instance}.{node})={guess[node]:.4f}" for node in sorted(guess) if node not in outer]
+    names += [f"v({net})={guess[port]:.4f}" for net, port in zip(outputs, ("VOUT1", "VOUT2"))]
+    return [".nodeset " + " ".join(names[start:start + 6]) for start in range(0, len(names), 6)]
+
+
+def render(table):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    try:
+        return environment.get_template("pdbgr_core.sp.j2").render(**context(table))
+    except (KeyError, TypeError) as error:
+        raise NetlistError(f"the sizing table lacks what the template needs ({error})") from None
+    except jinja2.UndefinedError as error:
+        raise NetlistError(f"the template names what the table does not give ({error})") from None
+
+
+def load(kit_name, path):
+    known(kit_name)
+    table = read_json(path, "sizing table")
+    if table.get("kit") != kit_name:
+        raise NetlistError(f"{path}: the table is for kit {table.get('kit')!r}, not {kit_name!r}")
+    for key in ("fixed", "codes", "mismatch_budget"):
+        if key not in table:
+            raise NetlistError(f"{path}: the sizing table has no {key}")
+    return table
+
+
+def write(kit_name, table_path, out):
+    text = render(load(kit_name, table_path))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    scratch = out.with_name(out.name + ".part")
+    scratch.write_text(text)
+    os.replace(scratch, out)
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the pdbgr_core netlist of a kit from its sizing table.")
+    parser.add_argument("kit")
+    parser.add_argument("table")
+    parser.add_argument("out")
+    args = parser.parse_args(argv)
+    try:
+        text = write(args.kit, args.table, args.out)
+    except (NetlistError, SizingError, SimulationError) as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    devices = sum(1 for line in text.splitlines() if line.startswith("X"))
+    print(f"netlist: wrote {args.out} ({devices} device lines)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,3 +16,8 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 ## Design tables
 
 `make design` characterises each kit's unit devices with ngspice and sizes pdbgr from them into build/design/. The committed copies in design/ are what the netlist, the decoder and the layout read, and sign-off holds them equal to a fresh build. `make check-core-sky130` and `make check-core-ihp` run every code of a table on ngspice. doc/sizing.md describes both, and doc/bjt_array.md the first cell.
+
+## Netlist
+
+`make netlist` writes the transistor-level netlist of pdbgr_core for each kit from its committed design table, with the trim and drift bench decks, and checks its rules (pin list, bulks of the pair, switch pairs and their map, switch lengths on VOUT1, no ideal element). `make headroom` writes the headroom, supply-current and VOUT1-leakage report of each netlist into build/design/. The committed copies are cells/sky130/pdbgr_core.spice, cells/ihp/pdbgr_core.spice, benches/ and design/headroom_*.md, and sign-off holds them equal to a fresh build. `signoff sim signoff/pdbgr_sky130.toml trim --schematic` runs a bench on the schematic. doc/netlist.md describes the circuit and its figures.
+
