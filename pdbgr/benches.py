@@ -1,12 +1,11 @@
 """pdbgr_core bench decks from the sizing table"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 from pdbgr import netlist
-from pdbgr.sizing import CODES, SizingError, row
+from pdbgr.sizing import CODES, SizingError, replace_text, row
 from pdbgr.spice import SimulationError
 
 BENCHES = ("trim", "drift")
@@ -118,9 +117,7 @@ def write(kit_name, table_path, folder):
     written = []
     for name, maker in (("trim", trim), ("drift", drift)):
         path = folder / f"{name}_{kit_name}.sp"
-        scratch = path.with_name(path.name + ".part")
-        scratch.write_text(maker(table))
-        os.replace(scratch, path)
+        replace_text(path, maker(table))
         written.append(path)
     return written
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from pdbgr import netcheck, netlist, spice
 from pdbgr.devices import device
-from pdbgr.sizing import CODES, SizingError, row
+from pdbgr.sizing import CODES, SizingError, replace_text, row
 
 LIMIT_V = 0.15
 SUPPLIES_V = (1.8, 3.6)
@@ -556,12 +556,7 @@ def write(kit_name, table_path, netlist_path, out, work, command):
         raise HeadroomError(f"{path}: no such netlist")
     built = plan(kit_name, table, path.read_text(), path)
     results = measure_all(built, work)
-    text = report(built, results, command)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    scratch = out.with_name(out.name + ".part")
-    scratch.write_text(text)
-    os.replace(scratch, out)
+    replace_text(out, report(built, results, command))
     return results
 
 

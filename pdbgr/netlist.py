@@ -1,14 +1,13 @@
 """pdbgr netlists from the sizing table"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import jinja2
 
-from pdbgr.devices import Adapter
-from pdbgr.sizing import CODES, SizingError, read_json, row
+from pdbgr.devices import DEVICES, Adapter
+from pdbgr.sizing import CODES, SizingError, read_json, replace_text, row
 from pdbgr.spice import SimulationError, known
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -99,12 +98,12 @@ def context(table):
         ],
         "replica": max(1, round(sizes["pg_mirror"] / REPLICA_SHARE)),
         "sense": SENSE, "hysteresis_width": HYSTERESIS[0], "hysteresis_length": HYSTERESIS[1],
-         "pull_length": PULL_LENGTH_UM,
+        "pull_length": PULL_LENGTH_UM,
         "pulled": ["VOUT1", "VOUT2", "ob", "d1"],
     }
 
 
-def operating_guess(table, code, temp=27.0, vdd=3.3, pd=False):
+def operating_guess(table, code, temp=27.0, vdd=3.3):
     """Every node voltage of the running block, from the core's weak-inversion guess.
 
     The kit's resistor models have inner nodes, and the switched gates follow the select lines,
@@ -124,7 +123,9 @@ def operating_guess(table, code, temp=27.0, vdd=3.3, pd=False):
                   "sm": guess["pg"], "pdb": vdd, "sp": 0.0, "zcg": guess["ob"], "zdvg": guess["d1"]})
     levels = select_levels(table, code)
     guess.update({port: vdd * level for port, level in levels.items()})
-    for line in render(table).splitlines():
+    text = render(table)
+    adapter = Adapter(table["kit"])
+    for line in text.splitlines():
         words = line.split()
         if not words or not words[0].startswith("X"):
             continue
@@ -138,28 +139,27 @@ def operating_guess(table, code, temp=27.0, vdd=3.3, pd=False):
             guess[words[1]] = 0.0 if levels[words[2]] else vdd
     # strings: linear between their ends
     for prefix, first, last in (("rzcg", "zcg", "ob"), ("rzdvg", "zdvg", "d1")):
-        units = ZERO_UNITS
-        for index in range(1, units):
-            guess[f"{prefix}_{index}"] = guess[first] + (guess[last] - guess[first]) * index / units
-    for line in render(table).splitlines():
+        for index in range(1, ZERO_UNITS):
+            guess[f"{prefix}_{index}"] = guess[first] + (guess[last] - guess[first]) * index / ZERO_UNITS
+    for line in text.splitlines():
         words = line.split()
-        if words and words[0].startswith("X") and Adapter(table["kit"]).is_resistor(line):
-            for inner, end in Adapter(table["kit"]).resistor_inner(words[0][1:], words[1], words[2]):
+        if words and words[0].startswith("X") and adapter.is_resistor(line):
+            for inner, end in adapter.resistor_inner(words[0][1:], words[1], words[2]):
                 guess[inner] = guess[end]
-    missing = [node for node in nets(render(table)) if node not in guess]
+    missing = [node for node in nets(table["kit"], text) if node not in guess]
     if missing:
         raise NetlistError(f"no operating guess for nodes {', '.join(sorted(missing)[:8])}")
     return guess
 
 
-def nets(text):
+def nets(kit_name, text):
     """Every net of the subcircuit's device lines, inner resistor nodes aside."""
+    models = {value for value in DEVICES[kit_name].values() if isinstance(value, str)}
     found = set()
     for line in text.splitlines():
         words = line.split()
         if words and words[0].startswith("X"):
-            found.update(word for word in words[1:] if "=" not in word and not word.startswith("sky130_")
-                         and word not in ("sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "npn13G2", "cap_cmim"))
+            found.update(word for word in words[1:] if "=" not in word and word not in models)
     return found
 
 
@@ -196,11 +196,7 @@ def load(kit_name, path):
 
 def write(kit_name, table_path, out):
     text = render(load(kit_name, table_path))
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    scratch = out.with_name(out.name + ".part")
-    scratch.write_text(text)
-    os.replace(scratch, out)
+    replace_text(out, text)
     return text
 
 
