@@ -18,6 +18,8 @@ DRIFT_C = {"sky130": (25.0, 2.5, 2.5), "ihp": (77.0, 2.0, 1.0)}
 TRIM_STEPS = 40
 # nodes that sit a fixed voltage below VDD in the running block
 FROM_VDD = ("pg", "bp", "sm", "run", "pdb")
+# KLU: with ngspice's sparse solver and ngbehavior=hsa, some SKY130 sweep points land on kilovolts
+SOLVER = ("* a shunt on every node, and the KLU solver", ".option rshunt=1e12 klu")
 
 
 def nodesets(table, code, temp=27.0, switched=True):
@@ -61,7 +63,7 @@ def trim(table):
         lines.append(f"e{port} {port} 0 VDD 0 {level}")
     start = START_C[table["kit"]]
     lines += ["", "* start from the running block at code 0", *nodesets(table, 0, start, switched=False),
-              ".option rshunt=1e12", "", ".control",
+              *SOLVER, "", ".control",
               "* a code whose analysis fails keeps this value, far from any code", "let vrefd = vector(8) * 0 - 1e6"]
     for code in range(CODES):
         levels = netlist.select_levels(table, code)
@@ -91,7 +93,7 @@ def drift(table):
         lines.append(f"r{port} {port} {'VDD' if level else 'VSS'} 1")
     start, hot_step, cold_step = DRIFT_C[table["kit"]]
     nominal = f"{entry['vrefd_mv']:g}"
-    lines += ["", *nodesets(table, code, start), ".option rshunt=1e12", "",
+    lines += ["", *nodesets(table, code, start), *SOLVER, "",
               ".control",
               f"dc temp {start:g} 125 {hot_step:g}", "let hot = (v(VOUT2) - v(VOUT1)) * 1000",
               f"let worst = vecmax(abs(hot - {nominal}))", "let top = vecmax(hot)", "let bottom = vecmin(hot)",
