@@ -1,6 +1,7 @@
 """pdbgr_core bench decks from the sizing table"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -16,31 +17,101 @@ START_C = {"sky130": 27.0, "ihp": 77.0}
 # drift sweeps: start, and steps that land on 125 C and -40 C
 DRIFT_C = {"sky130": (25.0, 2.5, 2.5), "ihp": (77.0, 2.0, 1.0)}
 TRIM_STEPS = 40
+# ngspice under ngbehavior=hs, which SKY130 runs with, solves every dc sweep point afresh from the
+# nodesets, and far from them it fails or settles on junk; so SKY130 decks solve one point at a
+# time and carry each solution into the next point's nodesets
+CARRIED = {"sky130": True, "ihp": False}
+CARRY_STEP_C = 2.5
+STRING_NODE = re.compile(r"x0\.t[12]$|\.r(1a[ab]|1b[ab]|2|3|zcg|zdvg)_\d+$")
+# a point outside these is off the running branch, and its run stops
+OUTPUT_RANGE = (0.05, 1.0)
+TRIM_RANGE_MV = 400
+DRIFT_BRANCH = 0.2
 # nodes that sit a fixed voltage below VDD in the running block
 FROM_VDD = ("pg", "bp", "sm", "run", "pdb")
-# KLU: with ngspice's sparse solver and ngbehavior=hsa, some SKY130 sweep points land on kilovolts
-SOLVER = ("* a shunt on every node, and the KLU solver", ".option rshunt=1e12 klu")
+# KLU: with ngspice's sparse solver and ngbehavior=hsa, some SKY130 sweep points land on kilovolts;
+# at the default reltol, Newton's iteration stops up to 0.3 mV from VOUT2's solution
+SOLVER = ("* a shunt on every node, the KLU solver and tight tolerances", ".option rshunt=1e12 klu reltol=1e-5")
 
 
-def nodesets(table, code, temp=27.0, switched=True):
-    """.nodeset lines of the running block at a code, written against {vdd}.
+def guess_values(table, code, temp, switched=True):
+    """Node and value of the running block's guess at a code, values written against {vdd}.
 
     Without switched, the element gates and the tap switch gates are left to the solver, so that
-    one set of lines serves every code."""
+    one guess serves every code."""
     guess = netlist.operating_guess(table, code, temp, REFERENCE_VDD)
     outer = set(netlist.ports(table))
     if not switched:
         outer |= {node for node in guess if node.startswith(("m1g", "m2g", "s3b_"))}
-    words = []
+    pairs = []
     for node in sorted(guess):
         if node in outer:
             continue
         if node in FROM_VDD or (node.startswith("s3b_") and guess[node] > 0):
-            words.append(f"v(xdut.{node})={{vdd-{REFERENCE_VDD - guess[node]:.4f}}}")
+            pairs.append((f"xdut.{node}", f"{{vdd-{REFERENCE_VDD - guess[node]:.4f}}}"))
         else:
-            words.append(f"v(xdut.{node})={guess[node]:.4f}")
-    words += [f"v(VOUT1)={guess['VOUT1']:.4f}", f"v(VOUT2)={guess['VOUT2']:.4f}"]
-    return [".nodeset " + " ".join(words[start:start + 6]) for start in range(0, len(words), 6)]
+            pairs.append((f"xdut.{node}", f"{guess[node]:.4f}"))
+    return pairs + [("VOUT1", f"{guess['VOUT1']:.4f}"), ("VOUT2", f"{guess['VOUT2']:.4f}")]
+
+
+def in_rows(keyword, words):
+    return [f"{keyword} " + " ".join(words[start:start + 6]) for start in range(0, len(words), 6)]
+
+
+def nodesets(table, code, temp=27.0, switched=True):
+    """.nodeset lines of the running block at a code."""
+    return in_rows(".nodeset", [f"v({node})={value}" for node, value in guess_values(table, code, temp, switched)])
+
+
+def carried_nodes(table, code, temp, switched):
+    """The guess without the inner nodes of the strings, which the solver finds between their ends."""
+    return [(node, value) for node, value in guess_values(table, code, temp, switched)
+            if not STRING_NODE.search(node)]
+
+
+def carried_nodesets(pairs):
+    """Nodesets held in parameters, so that each solution can become the next point's nodesets."""
+    lines = ["* nodesets as parameters, carried from each solution to the next point"]
+    lines += in_rows(".param", [f"ns{index}={value}" for index, (_, value) in enumerate(pairs)])
+    return lines + in_rows(".nodeset", [f"v({node})={{ns{index}}}" for index, (node, _) in enumerate(pairs)])
+
+
+def carry(pairs):
+    return [f"alterparam ns{index}=$&v({node})" for index, (node, _) in enumerate(pairs)] + ["reset"]
+
+
+def point(low_mv, high_mv):
+    """One operating point at temperature t from the carried nodesets, stopped if off the running branch."""
+    return ["dc temp $&t $&t 1", "set last = $curplot",
+            "let out1 = v(VOUT1)", "let gate = v(xdut.pg)", "let supply = v(VDD)",
+            "let vrefd_point = (v(VOUT2) - v(VOUT1)) * 1000",
+            f"if out1 < {OUTPUT_RANGE[0]} or out1 > {OUTPUT_RANGE[1]} or gate < 0 or gate > supply "
+            f"or vrefd_point < {low_mv:g} or vrefd_point > {high_mv:g}",
+            'echo "Error: off the running branch at $&t C: VOUT1 $&out1 V, PG $&gate V, VREFD $&vrefd_point mV"',
+            "quit 1", "end"]
+
+
+def sweep_check(low_mv, high_mv):
+    """Every point of the last sweep on the running branch, or the run stops."""
+    return ["let out1 = v(VOUT1)", "let gate = v(xdut.pg)", "let supply = v(VDD)",
+            "let vrefd_sweep = (v(VOUT2) - v(VOUT1)) * 1000",
+            f"if vecmin(out1) < {OUTPUT_RANGE[0]} or vecmax(out1) > {OUTPUT_RANGE[1]} or vecmin(gate) < 0 "
+            f"or vecmax(gate - supply) > 0 or vecmin(vrefd_sweep) < {low_mv:g} or vecmax(vrefd_sweep) > {high_mv:g}",
+            'echo "Error: the sweep left the running branch"', "quit 1", "end"]
+
+
+def advance(pairs):
+    """The solution becomes the next point's nodesets; its plot goes, because kept plots slow every step."""
+    return [*carry(pairs), "destroy $last"]
+
+
+def walk(pairs, start, low_mv, high_mv):
+    """From the start temperature to the corner's in steps, each point from the last one."""
+    return ["let corner = $temp", f"let t = {start:g}", *point(low_mv, high_mv), *advance(pairs),
+            "while abs(corner - t) > 0.001",
+            f"if corner > t", f"let t = t + {CARRY_STEP_C:g}", "if t > corner", "let t = corner", "end",
+            "else", f"let t = t - {CARRY_STEP_C:g}", "if t < corner", "let t = corner", "end", "end",
+            *point(low_mv, high_mv), *advance(pairs), "end"]
 
 
 def instance(table):
@@ -56,25 +127,40 @@ def head(table, title):
 
 
 def trim(table):
-    """Every code by its own operating point, the select sources altered between them."""
-    lines = head(table, f"pdbgr_core trim bench on {table['kit']}")
+    """Every code by its own operating point at the corner's temperature, the select sources altered between them."""
+    kit = table["kit"]
+    lines = head(table, f"pdbgr_core trim bench on {kit}")
     lines.append("* select lines at VDD or VSS, code 0 first; the control section sets each code")
     for port, level in netlist.select_levels(table, 0).items():
         lines.append(f"e{port} {port} 0 VDD 0 {level}")
-    start = START_C[table["kit"]]
-    lines += ["", "* start from the running block at code 0", *nodesets(table, 0, start, switched=False),
-              *SOLVER, "", ".control",
-              "* a code whose analysis fails keeps this value, far from any code", "let vrefd = vector(8) * 0 - 1e6"]
+    start = START_C[kit]
+    lines.append("")
+    if CARRIED[kit]:
+        pairs = carried_nodes(table, 0, start, switched=False)
+        lines += [*carried_nodesets(pairs), *SOLVER, "", ".control", "setplot const",
+                  "* a code whose analysis fails keeps this value, far from any code",
+                  "let vrefd = vector(8) * 0 - 1e6",
+                  "* code 0 from its guess, then to the corner's temperature",
+                  *walk(pairs, start, 0, TRIM_RANGE_MV)]
+    else:
+        lines += ["* start from the running block at code 0", *nodesets(table, 0, start, switched=False),
+                  *SOLVER, "", ".control", "setplot const",
+                  "* a code whose analysis fails keeps this value, far from any code",
+                  "let vrefd = vector(8) * 0 - 1e6",
+                  "* each code swept from the start temperature to the corner's",
+                  "let corner = $temp", f"let step = (corner - {start:g}) / {TRIM_STEPS}"]
     for code in range(CODES):
         levels = netlist.select_levels(table, code)
         lines += [f"alter @e{port}[gain] = {level}" for port, level in levels.items()]
-        if start == 27.0:
-            lines += ["op", f"let vrefd[{code}] = (v(VOUT2) - v(VOUT1)) * 1000"]
+        if CARRIED[kit]:
+            lines += ["let t = corner", *point(0, TRIM_RANGE_MV), f"let vrefd[{code}] = vrefd_point",
+                      *advance(pairs)]
         else:
-            lines += [f"dc temp {start:g} 27 -{(start - 27) / TRIM_STEPS:g}",
-                      f"let vrefd[{code}] = (v(VOUT2)[{TRIM_STEPS}] - v(VOUT1)[{TRIM_STEPS}]) * 1000"]
+            lines += [f"dc temp {start:g} $&corner $&step", *sweep_check(0, TRIM_RANGE_MV),
+                      "let last = length(v(VOUT1)) - 1",
+                      f"let vrefd[{code}] = (v(VOUT2)[last] - v(VOUT1)[last]) * 1000"]
         lines += [f"let code{code}_mv = vrefd[{code}]", f'echo "vrefd_code{code}_mv = $&code{code}_mv"']
-    lines += ["let nominal = 25 * (vector(8) + 1)",
+    lines += ["setplot const", "let nominal = 25 * (vector(8) + 1)",
               "let error = abs(vrefd - nominal) / nominal * 100",
               "let error_pct = vecmax(error)",
               f"let steps = vrefd[1,{CODES - 1}] - vrefd[0,{CODES - 2}]",
@@ -83,32 +169,58 @@ def trim(table):
     return "\n".join(lines) + "\n"
 
 
+def figures(nominal, start):
+    """The drift figures from the vectors hot and cold, each starting at the start temperature."""
+    return [f"let worst = vecmax(abs(hot - {nominal}))", f"let cold_worst = vecmax(abs(cold - {nominal}))",
+            "if cold_worst > worst", "let worst = cold_worst", "end",
+            f"let error_pct = worst / {nominal} * 100",
+            "let highest = vecmax(hot)", "if vecmax(cold) > highest", "let highest = vecmax(cold)", "end",
+            "let lowest = vecmin(hot)", "if vecmin(cold) < lowest", "let lowest = vecmin(cold)", "end",
+            f"let box_ppm = (highest - lowest) / {nominal} / 165 * 1e6",
+            "let at_cold = cold[length(cold) - 1]", "let at_hot = hot[length(hot) - 1]",
+            "let start_value = cold[0]",
+            f'echo "vrefd_{start:g}c_mv = $&start_value"',
+            'echo "vrefd_m40c_mv = $&at_cold"', 'echo "vrefd_125c_mv = $&at_hot"',
+            'echo "error_pct = $&error_pct"', 'echo "box_ppm = $&box_ppm"']
+
+
+def carried_sweep(name, pairs, start, step, count, low_mv, high_mv):
+    return [f"* {name} sweep from the start point, each point from the last one",
+            "setplot $first", *carry(pairs), "setplot const",
+            f"let {name} = vector({count}) * 0", "let k = 0", f"let t = {start:g}",
+            f"while k < {count}", *point(low_mv, high_mv), f"let {name}[k] = vrefd_point", *advance(pairs),
+            "let k = k + 1", f"let t = t + {step:g}", "end"]
+
+
 def drift(table):
     """The 100 mV code over -40 to 125 C, swept up to 125 C and down to -40 C from the start temperature."""
+    kit = table["kit"]
     code = table["mismatch_budget"]["code"]
     entry = row(table, code)
-    lines = head(table, f"pdbgr_core drift bench on {table['kit']}")
+    lines = head(table, f"pdbgr_core drift bench on {kit}")
     lines.append(f"* select lines of the {entry['vrefd_mv']:g} mV code")
     for port, level in netlist.select_levels(table, code).items():
         lines.append(f"r{port} {port} {'VDD' if level else 'VSS'} 1")
-    start, hot_step, cold_step = DRIFT_C[table["kit"]]
+    start, hot_step, cold_step = DRIFT_C[kit]
     nominal = f"{entry['vrefd_mv']:g}"
-    lines += ["", *nodesets(table, code, start), *SOLVER, "",
-              ".control",
-              f"dc temp {start:g} 125 {hot_step:g}", "let hot = (v(VOUT2) - v(VOUT1)) * 1000",
-              f"let worst = vecmax(abs(hot - {nominal}))", "let top = vecmax(hot)", "let bottom = vecmin(hot)",
-              f"dc temp {start:g} -40 -{cold_step:g}", "let cold = (v(VOUT2) - v(VOUT1)) * 1000",
-              "* the first sweep's results stay in plot dc1",
-              f"let worst = vecmax(abs(cold - {nominal}))", "if worst < dc1.worst", "let worst = dc1.worst", "end",
-              f"let error_pct = worst / {nominal} * 100",
-              "let highest = vecmax(cold)", "if highest < dc1.top", "let highest = dc1.top", "end",
-              "let lowest = vecmin(cold)", "if lowest > dc1.bottom", "let lowest = dc1.bottom", "end",
-              f"let box_ppm = (highest - lowest) / {nominal} / 165 * 1e6",
-              "let at_cold = cold[length(cold) - 1]", "let at_hot = dc1.hot[length(dc1.hot) - 1]",
-              "let start_value = cold[0]",
-              f'echo "vrefd_{start:g}c_mv = $&start_value"',
-              'echo "vrefd_m40c_mv = $&at_cold"', 'echo "vrefd_125c_mv = $&at_hot"',
-              'echo "error_pct = $&error_pct"', 'echo "box_ppm = $&box_ppm"', ".endc", ".end"]
+    low, high = entry["vrefd_mv"] * (1 - DRIFT_BRANCH), entry["vrefd_mv"] * (1 + DRIFT_BRANCH)
+    if CARRIED[kit]:
+        pairs = carried_nodes(table, code, start, switched=True)
+        hot_count = round((125 - start) / hot_step) + 1
+        cold_count = round((start + 40) / cold_step) + 1
+        lines += ["", *carried_nodesets(pairs), *SOLVER, "", ".control",
+                  "* the start point from its guess", f"dc temp {start:g} {start:g} 1", "set first = $curplot",
+                  *carried_sweep("hot", pairs, start, hot_step, hot_count, low, high),
+                  *carried_sweep("cold", pairs, start, -cold_step, cold_count, low, high),
+                  "setplot const", *figures(nominal, start), ".endc", ".end"]
+    else:
+        lines += ["", *nodesets(table, code, start), *SOLVER, "", ".control",
+                  f"dc temp {start:g} 125 {hot_step:g}", *sweep_check(low, high),
+                  "let hot = (v(VOUT2) - v(VOUT1)) * 1000",
+                  f"dc temp {start:g} -40 -{cold_step:g}", *sweep_check(low, high),
+                  "let cold = (v(VOUT2) - v(VOUT1)) * 1000",
+                  "* the first sweep's results stay in plot dc1", "let hot = dc1.hot",
+                  *figures(nominal, start), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
