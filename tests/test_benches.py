@@ -19,11 +19,13 @@ def table(kit):
     return netlist.load(kit, ROOT / f"design/sizing_{kit}.json")
 
 
-def run_deck(kit, name, folder):
+def run_deck(kit, name, folder, change=None):
     """A committed bench deck at tt on the rendered netlist, as signoff feeds it."""
     path = folder / "pdbgr_core.spice"
     path.write_text(netlist.render(table(kit)))
     text = (ROOT / f"benches/{name}_{kit}.sp").read_text()
+    if change:
+        text = change(text)
     title, body = text.split("\n", 1)
     bench = f"{title}\n.param vdd={CORNER['vdd']:g}\n{body}"
     deck = spice.deck_with(kit, bench, [path], process=CORNER["process"], temp=CORNER["temp"])
@@ -87,6 +89,22 @@ def test_trim_code3_agrees_with_a_second_simulation(tmp_path, trim_runs):
     print(f"benches: code {code}: {figures['vrefd_mv']:.4f} mV by .op, "
           f"{trim_runs[kit][f'vrefd_code{code}_mv']:.4f} mV in the trim deck")
     assert figures["vrefd_mv"] == pytest.approx(trim_runs[kit][f"vrefd_code{code}_mv"], abs=0.01)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", ["trim", "drift"])
+def test_deck_stops_off_the_running_branch(kit, name, tmp_path):
+    """With PD asserted the block sits at zero current, and the deck must stop rather than print figures."""
+    def powered_down(text):
+        assert "vpd pd 0 0" in text
+        return text.replace("vpd pd 0 0", "vpd pd 0 {vdd}")
+
+    with pytest.raises(spice.SimulationError):
+        run_deck(kit, name, tmp_path, powered_down)
+    output = (tmp_path / "run" / "run.out").read_text()
+    print(f"benches: {kit} {name} deck with PD asserted: "
+          f"{'stopped off the running branch' if 'running branch' in output else 'failed otherwise'}")
+    assert "off the running branch" in output or "left the running branch" in output
 
 
 def test_unknown_kit_stops(tmp_path):

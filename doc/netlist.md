@@ -39,39 +39,46 @@ PD high pulls PG to VDD, disables the start-up pull, and pulls VOUT1, VOUT2 and 
 
 ## Bench figures
 
-The trim and drift decks are generated with the netlist (`python -m pdbgr.benches KIT design/sizing_KIT.json benches`) and run by sign-off on the schematic until the layout exists. The trim deck finds each code's operating point with the select sources switched between codes. The drift deck sweeps temperature from a start point (25 C on SKY130, 77 C on SG13G2) up to 125 C and down to -40 C in steps that land on both ends. On SG13G2 the trim deck also starts at 77 C and reaches 27 C by a temperature sweep, because the npn13G2 at a few nA stalls ngspice's operating point at 27 C. From 125 C instead, SG13G2 runs at ss_cold_1v8 (trim.error_pct 0.47%, drift.error_pct 3.60%) but not at tt, so the decks keep 77 C, where tt runs.
+The trim and drift decks are generated with the netlist (`python -m pdbgr.benches KIT design/sizing_KIT.json benches`) and run by sign-off on the schematic until the layout exists. The trim deck finds each code's operating point at the corner's temperature with the select sources switched between codes. The drift deck runs the 100 mV code from a start point (25 C on SKY130, 77 C on SG13G2) up to 125 C and down to -40 C in steps that land on both ends. Both decks set `reltol=1e-5`, because at the default Newton's iteration stops up to 0.3 mV from the solution on VOUT2, and both stop with an error on a point off the running branch (VOUT1 outside 0.05 to 1 V, PG outside the supply, or VREFD outside its range), so that a junk point never passes as a figure.
 
-### Trim at tt
+The two kits need different solving:
 
-Made by `signoff sim signoff/pdbgr_sky130.toml trim --schematic --corner tt` and the same for pdbgr_ihp.
+- On SKY130, sign-off runs ngspice with `ngbehavior=hsa`, and under it a `dc` sweep does not start each point from the last one, but solves every point afresh from the nodesets. Far from them Newton's iteration fails, and the gmin and transient fallbacks return junk without an error (in a first version of the drift deck, -4.8 kV at 89.5 C). The SKY130 decks therefore solve one temperature at a time and carry each solution into the next point's nodesets with `alterparam` and `reset`. The trim deck walks from 27 C to the corner's temperature in 2.5 C steps, then solves each code from the last one. The first version's sparse solver also put sweep points at kilovolts, so the decks use KLU.
+- On SG13G2, sweeps do carry from point to point, but the first point is found from the guess only at some temperatures and supplies, because the npn13G2 at a few nA stalls Newton's iteration even from nodesets at the exact solution. The decks start at 77 C and sweep to the corner's temperature, and each trim code starts afresh from the guess at 77 C.
 
-| Code | SKY130 (mV) | Eq. 12 (mV) | SG13G2 (mV) | Eq. 12 (mV) |
-|---|---|---|---|---|
-| 0 | 25.178 | 24.99 | 24.967 | 24.98 |
-| 1 | 50.399 | 49.98 | 49.952 | 49.96 |
-| 2 | 75.244 | 74.97 | 74.989 | 74.94 |
-| 3 | 100.339 | 99.96 | 100.110 | 99.91 |
-| 4 | 125.250 | 124.95 | 125.050 | 124.89 |
-| 5 | 150.360 | 149.94 | 149.960 | 149.87 |
-| 6 | 175.154 | 174.93 | 174.870 | 174.85 |
-| 7 | 200.279 | 199.92 | 199.980 | 199.83 |
-| trim.error_pct | 0.798 | | 0.133 | |
-| trim.min_step_mv | 24.79 | | 24.91 | |
+### Trim
 
-Both kits meet code_accuracy (5%) and code_steps on the schematic at tt. code_steps holds at every corner, and at ff_hot_1v8 and ss_cold_1v8 the trim deck does not give all eight codes: on SKY130 seven codes run at ff_hot_1v8 (24.93 to 200.66 mV) while code 4 lands on -911 mV, and no code runs at ss_cold_1v8; on SG13G2 no operating point is found at 77 C at either 1.8 V corner. The SKY130 error against Eq. 12 is now +0.2 to +0.8%, where the core deck read 1.9 to 2.6% low. tests/test_benches.py runs the same decks and holds every code within 2% of Eq. 12, and it checks code 3 of SKY130 against a plain .op with that code's own full-node guess, which agrees within 0.01 mV.
+Made by `signoff sim signoff/pdbgr_KIT.toml trim --schematic --corner CORNER --out /tmp/r1/KIT_trim_CORNER`.
+
+| Code | SKY130 tt (mV) | SKY130 ss_cold_1v8 (mV) | SKY130 ff_hot_1v8 (mV) | SG13G2 tt (mV) | Eq. 12, SKY130 (mV) |
+|---|---|---|---|---|---|
+| 0 | 25.178 | 25.100 | 24.926 | 24.969 | 24.99 |
+| 1 | 50.399 | 50.236 | 50.232 | 49.956 | 49.98 |
+| 2 | 75.244 | 75.035 | 75.090 | 74.995 | 74.97 |
+| 3 | 100.34 | 100.01 | 100.28 | 100.12 | 99.96 |
+| 4 | 125.25 | 124.81 | 125.25 | 125.06 | 124.95 |
+| 5 | 150.36 | 149.76 | 150.47 | 149.97 | 149.94 |
+| 6 | 175.15 | 174.39 | 175.33 | 174.88 | 174.93 |
+| 7 | 200.28 | 199.17 | 200.66 | 200.00 | 199.92 |
+| trim.error_pct | 0.80 | 0.47 | 0.46 | 0.13 | |
+| trim.min_step_mv | 24.79 | 24.64 | 24.86 | 24.91 | |
+
+SKY130 meets code_accuracy (5%) and code_steps at all three corners on the schematic, and SG13G2 at tt. On SG13G2 the trim deck finds no operating point at 77 C at ss_cold_1v8 and ff_hot_1v8 (ngspice's "Transient op failed"), so both 1.8 V corners give no trim figures and stand in signoff/pending. tests/test_benches.py runs the tt decks and holds every code within 2% of Eq. 12, and it checks code 3 of SKY130 against a plain .op with that code's own full-node guess, which agrees within 0.01 mV. The same check caught the 0.3 mV error of the default reltol.
 
 ### Drift of the 100 mV code
 
-Made by `signoff sim signoff/pdbgr_KIT.toml drift --schematic --corner CORNER --out build/signoff/sim_KIT_CORNER`.
+Made by `signoff sim signoff/pdbgr_KIT.toml drift --schematic --corner CORNER --out /tmp/r1/KIT_drift_CORNER`.
 
-| Kit | Corner | Start (mV) | -40 C (mV) | 125 C (mV) | drift.error_pct |
-|---|---|---|---|---|---|
-| SKY130 | tt | 100.34 at 25 C | -238.56 (not valid) | -1897.6 (not valid) | 4.8e6 (not valid) |
-| SG13G2 | tt | 100.98 at 77 C | 99.59 | 102.75 | 2.75 |
-| SG13G2 | ss_cold_1v8 | no operating point at 77 C | | | |
-| SG13G2 | ff_hot_1v8 | no operating point at 77 C | | | |
+| Kit | Corner | Start (mV) | -40 C (mV) | 125 C (mV) | drift.error_pct | drift.box_ppm |
+|---|---|---|---|---|---|---|
+| SKY130 | tt | 100.34 at 25 C | 100.11 | 100.11 | 0.34 | 14.1 |
+| SKY130 | ss_cold_1v8 | 100.28 at 25 C | 100.01 | 99.95 | 0.28 | 20.3 |
+| SKY130 | ff_hot_1v8 | 100.34 at 25 C | 100.04 | 100.28 | 0.35 | 19.0 |
+| SG13G2 | tt | 100.98 at 77 C | 99.59 | 102.75 | 2.75 | 207 |
+| SG13G2 | ss_cold_1v8 | 101.41 at 77 C | 99.57 | 103.60 | 3.60 | 244 |
+| SG13G2 | ff_hot_1v8 | no operating point at 77 C | | | | |
 
-On SKY130 the sweep is smooth at most points, between 100.12 and 100.39 mV at tt in a sweep started at 27 C, but some points land on values that no running circuit gives (-4.8 kV at 89.5 C at tt, and both ends in the run above). ngspice gives these points when Newton's iteration from the previous point fails and its fallback settles elsewhere. They are not removed, so drift_100mv fails at every SKY130 corner. The SKY130 ff_hot_1v8 and ss_cold_1v8 sweeps, run from 27 C, ended at 414 mV and -110 mV at -40 C. On SG13G2 the tt sweep is valid and misses the 2% row at the hot end (+2.75% at 125 C), the rise above 100 C that the core deck showed. Each miss is listed in signoff/pending.
+SKY130 meets drift_100mv (2%) at all three corners on the schematic. SG13G2 misses it at tt and ss_cold_1v8, at the hot end: VREFD rises by 1.8 to 2.2 mV from 77 to 125 C, the rise that the core deck showed, which the review of the SG13G2 bipolar unit puts on the collector-substrate leakage of the npn13G2 (about 85 pA per device at 125 C against a few nA of emitter current). A turnover temperature above 27 C in the sizing would spread the error over both ends (at tt a slope of -17.5 uV/C would leave about 1%), but it changes the sizing rule of the plan and is not done. Each miss is listed in signoff/pending.
 
 ## Headroom, current and leakage
 
@@ -101,9 +108,9 @@ The last four findings come from the netlist review (design review DR-10), which
 | Patch | Built by | Fails | Why |
 |---|---|---|---|
 | tests/faults/r3_tap_table_shifted.patch | make netlist-files-KIT | spec code_accuracy | Each s3 line takes the next code's tap, so the 25 mV code reads about 46 mV. The netlist rules (pdbgr/netcheck.py) also see the tap read back from the netlist differ from the table |
-| tests/faults/q2_four_units.patch | make netlist-files-KIT | spec code_accuracy | Q2 of 4 units lowers IREF by about 15 nA and every code by 13 to 14% (design review, fault arithmetic) |
+| tests/faults/q2_four_units.patch | make netlist-files-KIT | spec drift_100mv on SKY130, spec code_accuracy on SG13G2 | Q2 of 4 units lowers IREF by about 15 nA and every code by 13 to 14% (design review, fault arithmetic). On SKY130 the drift deck reads 89.58 mV at 25 C and 85.85 mV at 125 C with the patch at tt (drift.error_pct 14.1%) |
 
-The plan gives drift_100mv as the row that Q2 of 4 units must fail. That entry waits for a drift bench that passes on the unpatched netlist, and it is listed.
+The plan gives drift_100mv as the row that Q2 of 4 units must fail. On SG13G2 the unpatched netlist misses that row itself, so its entry stays on code_accuracy and the drift entry is listed.
 
 ## Netlist rules
 
