@@ -115,6 +115,11 @@ Findings
      - (1) to (3) a start-up of another kind, a latch biased at tens of nA or a one-shot kick with a fixed pull-up on sn; (2) half the replica current; (4) a CG crossover near 10 kHz; (5) none for pdbgr_core, whose select ports are at VDD level by design, and the top cell level-shifts them
      - The startup bench and the start-up rows, the loop bench; for (5) the current bench of the top cell
      - Open. (1) to (4) stand as listed items (``project:cell:startup``, ``project:bench:startup``, the startup rows of both kits). The cascodes at VOUT1 moved the CG crossover by 2%, and the headroom at ss_cold_1v8 with a kick in place of the comparator was 0.41 V on the PG mirror and 0.30 V or more on the tail, both without fault
+   * - DR-11 A second start-up, tried and not taken
+     - A start-up whose pull signal is held high by an always-on chain of 40 long pMOS (a DC path, drawing tens of nA against the plan's "no more than leakage"), released through the comparator's output in series with an IREF copy, and whose pull lifts the CG second-stage input instead of sinking PG. One reviewer had only the specification and this change; its findings follow in the next update of this row.
+     - Not taken into the netlist: a fixed injection from VDD is about five times stronger at 3.3 V than at 1.8 V, so SKY130 hunts at tt with a short chain and does not start at ss_cold_1v8 within 400 us with a longer one, and the SG13G2 trim deck's operating point at 77 C lands on a zero-current point with the pull on
+     - The startup bench (benches/startup_KIT.sp, python -m pdbgr.startup); tests/test_benches.py::test_trim_codes_follow_eq12 for the SG13G2 trim
+     - Open. The circuit and its runs are described in the netlist guide (Start-up); the start-up items stay listed (``project:cell:startup``, the startup rows of both kits)
 
 Faults
 ------

@@ -9,7 +9,7 @@ from pdbgr import netlist
 from pdbgr.sizing import CODES, SizingError, replace_text, row
 from pdbgr.spice import SimulationError
 
-BENCHES = ("trim", "drift")
+BENCHES = ("trim", "drift", "startup")
 REFERENCE_VDD = 3.3
 # the temperature where the operating point is found from the guess; on SG13G2 the npn13G2 at nA
 # stalls Newton's iteration at 27 C, so its benches start at 77 C and sweep down to the point
@@ -32,6 +32,18 @@ FROM_VDD = ("pg", "bp", "sm", "run", "pdb")
 # KLU: with ngspice's sparse solver and ngbehavior=hsa, some SKY130 sweep points land on kilovolts;
 # at the default reltol, Newton's iteration stops up to 0.3 mV from VOUT2's solution
 SOLVER = ("* a shunt on every node, the KLU solver and tight tolerances", ".option rshunt=1e12 klu reltol=1e-5")
+# start-up runs: output step and length, the settling band, the flat end that makes a final value,
+# the band around Eq. 12 that a final value must lie in, and when PD is let go
+STARTUP_STEP_US = 1.0
+STARTUP_RUN_US = 500.0
+SETTLE_BAND = 0.01
+FLAT_BAND = 0.001
+FLAT_SHARE = 0.1
+NORMAL_TOLERANCE = 0.05
+PD_RELEASE_US = 2.0
+# trapezoidal steps ring on the fast start and end on points no circuit gives
+STARTUP_SOLVER = ("* a shunt on every node, the KLU solver, Gear's method, and output at each step",
+                  ".option rshunt=1e12 klu method=gear interp")
 
 
 def guess_values(table, code, temp, switched=True):
@@ -224,12 +236,81 @@ def drift(table):
     return "\n".join(lines) + "\n"
 
 
+def final_lines(expected):
+    """Control lines that take the run's end as VREFD's final value, and set normal_ok to 0 unless
+    its last tenth stays within the flat band of it and it lies within the tolerance of Eq. 12."""
+    first = int(round(STARTUP_RUN_US * (1 - FLAT_SHARE) / STARTUP_STEP_US))
+    return ["* its end is the final value if it has stopped moving and lies near Eq. 12",
+            "let vrefd = (v(VOUT2) - v(VOUT1)) * 1000", "let last = length(vrefd) - 1",
+            "let final_mv = vrefd[last]", f"let band = {SETTLE_BAND:g} * abs(final_mv)",
+            f"let tail = vrefd[{first},last]", "let normal_ok = 1",
+            f"if vecmax(abs(tail - final_mv)) > {FLAT_BAND:g} * abs(final_mv)", "let normal_ok = 0", "end",
+            f"if abs(final_mv - {expected:.4f}) > {NORMAL_TOLERANCE * expected:.4f}", "let normal_ok = 0", "end"]
+
+
+def run_figures(name):
+    """Control lines for one transient run: VREFD and IREF at its end, and its settling time."""
+    return ["let vrefd = (v(VOUT2) - v(VOUT1)) * 1000", "let last = length(vrefd) - 1",
+            f"let {name}_mv = vrefd[last]", f"let {name}_iref = iref[last]",
+            "* the settling time: after the last point outside the band around the final value",
+            f"let dev = abs(vrefd - final_mv)", "let k = last", "while k >= 0",
+            "if dev[k] > band", "break", "end", "let k = k - 1", "end",
+            "if k < last", "let k = k + 1", "end",
+            f"let {name}_us = time[k] * 1e6"]
+
+
+def startup(table):
+    """The 100 mV code from a supply ramp, from a forced zero-current point and from PD let go."""
+    kit = table["kit"]
+    fixed = table["fixed"]
+    code = table["mismatch_budget"]["code"]
+    entry = row(table, code)
+    lines = head(table, f"pdbgr_core start-up bench on {kit}")
+    lines[lines.index("vdd VDD 0 {vdd}")] = "* the supply ramp; sign-off sets ramp from the spec rows\n.param ramp=1u\nvdd VDD 0 dc {vdd} pwl(0 0 {ramp} {vdd})"
+    lines[lines.index("vpd pd 0 0")] = "vpd pd 0 dc 0 pwl(0 0 1 0)"
+    lines.append(f"* select lines of the {entry['vrefd_mv']:g} mV code")
+    for port, level in netlist.select_levels(table, code).items():
+        lines.append(f"r{port} {port} {'VDD' if level else 'VSS'} 1")
+    expected = entry["vrefd_eq12_mv"]
+    run = f"tran {STARTUP_STEP_US:g}u {STARTUP_RUN_US:g}u"
+    iref = (f"let iref = (v(xdut.nb) - v(xdut.tb)) / {fixed['r1a_ohm']:.6g} "
+            f"+ (v(xdut.nb) - v(xdut.qb)) / {fixed['r2_ohm']:.6g}")
+    lines += ["", "* PG in the first point of each run: at zero under the ramp, at VDD for a forced zero-current start",
+              ".param icpg=0", ".ic v(xdut.pg)={icpg}", *STARTUP_SOLVER, "", ".control",
+              "* start from the supply ramp", run, iref,
+              *final_lines(expected),
+              *run_figures("ramp"), "let normal_iref = ramp_iref",
+              "let supply = v(VDD)[last]", 'set supply = "$&supply"', "set final = $&final_mv",
+              "set band = $&band", "set normal_iref = $&normal_iref", "set normal_ok = $&normal_ok",
+              "set ramp_us = $&ramp_us", "",
+              "* from a forced zero-current point at a steady supply: PG held at VDD in the first point",
+              "alterparam icpg = $supply", "reset", "alter @vdd[pwl] = [ 0 $supply 1 $supply ]", run, iref,
+              "let final_mv = $final", "let band = $band", *run_figures("forced"),
+              "set forced_iref = $&forced_iref", "set forced_us = $&forced_us", "",
+              f"* PD held for {PD_RELEASE_US:g} us at a steady supply, then let go",
+              "reset", "alter @vdd[pwl] = [ 0 $supply 1 $supply ]",
+              f"alter @vpd[pwl] = [ 0 $supply {PD_RELEASE_US:g}u $supply {PD_RELEASE_US + 0.001:g}u 0 ]",
+              run, iref, "let final_mv = $final", "let band = $band", *run_figures("pd"), "",
+              "* figures; none passes without a final value",
+              "let normal_iref = $normal_iref", "let ramp_us = $ramp_us", "let forced_us = $forced_us",
+              "let forced_ratio = $forced_iref / normal_iref", "let pd_ratio = pd_iref / normal_iref",
+              "let iref_ratio = forced_ratio", "if pd_ratio < iref_ratio", "let iref_ratio = pd_ratio", "end",
+              "let settle_us = ramp_us",
+              f"if $normal_ok = 0", f"let settle_us = {STARTUP_RUN_US:g}", "let iref_ratio = 0", "end",
+              "let final_mv = $final",
+              'echo "final_mv = $&final_mv"', 'echo "settle_forced_us = $&forced_us"',
+              'echo "settle_pd_us = $&pd_us"', 'echo "iref_forced_ratio = $&forced_ratio"',
+              'echo "iref_pd_ratio = $&pd_ratio"',
+              'echo "settle_us = $&settle_us"', 'echo "iref_ratio = $&iref_ratio"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def write(kit_name, table_path, folder):
     table = netlist.load(kit_name, table_path)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, maker in (("trim", trim), ("drift", drift)):
+    for name, maker in (("trim", trim), ("drift", drift), ("startup", startup)):
         path = folder / f"{name}_{kit_name}.sp"
         replace_text(path, maker(table))
         written.append(path)

@@ -31,77 +31,81 @@ The CG amplifier has two stages. The first is the pMOS pair on VOUT1 and the bra
 
 Every element of M1 and M2 is one device of its fingers, with its bulk on its own device's source (DR-1). Each element has exactly one pair of switches: an nMOS pass switch from the gate line (VOUT1 or VOUT2) to the element's gates and a pMOS parking switch from the element's gates to its own device's source. Both are driven by the element's select line, so a high line joins the element and a low line parks it at VGS = 0 (CR-1). The switches on VOUT1 and the power-down pull on VOUT1 are 1/4 um, the ones on VOUT2 1/1 um (CR-2). The R3 string runs from the M2 source to the M1 source, and each s3 line switches the PG-mirror tail to its tap through a pMOS, which an inverter drives from the line. The nMOS 1:1 mirror and the PG mirror have the sizes of the mismatch budget. The second stage is an nMOS common source on VOUT2 with a pMOS load from PG, compensated by 4 pF from VOUT2 to its input through six zero-resistor units.
 
-### Start-up and power-down
+### Start-up
 
-A PG-mirror replica of 1/21 of a branch feeds one more bipolar unit. Two nMOS compare the node of Q1 with the replica's node, the replica side being twice as wide, and a pMOS mirror turns their difference into the node sn. While Q1 carries less than about 2.6 times the replica current (about 12% of IREF, where Q1 normally carries 38% at 27 C), sn is high and an nMOS of 1/20 um pulls PG low. A hysteresis device on the Q1 side holds sn low once released.
+### The startup bench
 
-PD high pulls PG to VDD, disables the start-up pull, and pulls VOUT1, VOUT2 and both second-stage inputs to VSS. Every tail is fed from PG, so each turns off with it.
+benches/startup_sky130.sp and benches/startup_ihp.sp are generated with the other decks (`python -m pdbgr.benches KIT design/sizing_KIT.json benches`). Each runs the 100 mV code three times, 500 us each at a 1 us output step with Gear's method:
 
-## Bench figures
+1. From a supply ramp from zero; the ramp is 1 us unless sign-off sets `ramp` (the startup_time row asks for 1 us and 100 us).
+2. From a forced zero-current point: the first point is solved with PG held at VDD by `.ic`, at a steady supply, and then PG is let go.
+3. With PD held for 2 us at a steady supply, then let go.
 
-The trim and drift decks are generated with the netlist (`python -m pdbgr.benches KIT design/sizing_KIT.json benches`) and run by sign-off on the schematic until the layout exists. The trim deck finds each code's operating point at the corner's temperature with the select sources switched between codes. The drift deck runs the 100 mV code from a start point (25 C on SKY130, 77 C on SG13G2) up to 125 C and down to -40 C in steps that land on both ends. Both decks set `reltol=1e-5`, because at the default Newton's iteration stops up to 0.3 mV from the solution on VOUT2, and both stop with an error on a point off the running branch (VOUT1 outside 0.05 to 1 V, PG outside the supply, or VREFD outside its range), so that a junk point never passes as a figure.
+The first run's end is VREFD's final value if its last 50 us stay within 0.1% of it and it lies within 5% of Eq. 12. The bench prints settle_us, the time from the start of the ramp until VREFD stays within 1% of the final value, and iref_ratio, the lesser of the second and third runs' IREF at their end over the first run's. Without a final value, settle_us is the run's length, 500 us, and iref_ratio is 0, so that neither passes. It also prints final_mv, settle_forced_us, settle_pd_us, iref_forced_ratio and iref_pd_ratio. tests/test_startup.py checks the settling time on an RC step against the hand calculation (20 us times ln 100, 92.1 us) and the final-value rule just inside and just past each band.
 
-The two kits need different solving:
+The bench is not in the sign-off configurations yet. One run took 10 to 15 minutes of one core on SKY130 with 16 runs sharing 8 cores, and the locked startup_time and startup_current rows with the project's startup_mismatch row make 49 runs per kit (6, 3 and 40), about 8 core-hours, far over the CI budget. The rows stay in signoff/pending. You run it with
 
-- On SKY130, sign-off runs ngspice with `ngbehavior=hsa`, and under it a `dc` sweep does not start each point from the last one, but solves every point afresh from the nodesets. Far from them Newton's iteration fails, and the gmin and transient fallbacks return junk without an error (in a first version of the drift deck, -4.8 kV at 89.5 C). The SKY130 decks therefore solve one temperature at a time and carry each solution into the next point's nodesets with `alterparam` and `reset`. The trim deck walks from 27 C to the corner's temperature in 2.5 C steps, then solves each code from the last one. The first version's sparse solver also put sweep points at kilovolts, so the decks use KLU.
-- On SG13G2, sweeps do carry from point to point, but the first point is found from the guess only at some temperatures and supplies, because the npn13G2 at a few nA stalls Newton's iteration even from nodesets at the exact solution. The decks start at 77 C and sweep to the corner's temperature, and each trim code starts afresh from the guess at 77 C.
+    python -m pdbgr.startup KIT design/sizing_KIT.json build/startup_KIT
 
-### Trim
+which runs each corner at both ramps and 10 mismatch samples at ss_cold_1v8 with a 1 us ramp, eight at a time, and prints the table below. It uses the kit's process corner models only; the resistor and capacitor corners of sign-off's corners are not applied.
 
-Made by `signoff sim signoff/pdbgr_KIT.toml trim --schematic --corner CORNER --out /tmp/r1/KIT_trim_CORNER`.
+### Figures of the committed start-up
 
-| Code | SKY130 tt (mV) | SKY130 ss_cold_1v8 (mV) | SKY130 ff_hot_1v8 (mV) | SG13G2 tt (mV) | Eq. 12, SKY130 (mV) |
-|---|---|---|---|---|---|
-| 0 | 25.178 | 25.100 | 24.926 | 24.969 | 24.99 |
-| 1 | 50.399 | 50.236 | 50.232 | 49.956 | 49.98 |
-| 2 | 75.244 | 75.035 | 75.090 | 74.995 | 74.97 |
-| 3 | 100.34 | 100.01 | 100.28 | 100.12 | 99.96 |
-| 4 | 125.25 | 124.81 | 125.25 | 125.06 | 124.95 |
-| 5 | 150.36 | 149.76 | 150.47 | 149.97 | 149.94 |
-| 6 | 175.15 | 174.39 | 175.33 | 174.88 | 174.93 |
-| 7 | 200.28 | 199.17 | 200.66 | 200.00 | 199.92 |
-| trim.error_pct | 0.80 | 0.47 | 0.46 | 0.13 | |
-| trim.min_step_mv | 24.79 | 24.64 | 24.86 | 24.91 | |
+SKY130, `python -m pdbgr.startup sky130 design/sizing_sky130.json build/startup_sky130` on the netlist of this issue (cells/sky130/pdbgr_core.spice):
 
-SKY130 meets code_accuracy (5%) and code_steps at all three corners on the schematic, and SG13G2 at tt. On SG13G2 the trim deck finds no operating point at 77 C at ss_cold_1v8 and ff_hot_1v8 (ngspice's "Transient op failed"), so both 1.8 V corners give no trim figures and stand in signoff/pending. tests/test_benches.py runs the tt decks and holds every code within 2% of Eq. 12, and it checks code 3 of SKY130 against a plain .op with that code's own full-node guess, which agrees within 0.01 mV. The same check caught the 0.3 mV error of the default reltol.
+| Run | final_mv | settle_us | settle_forced_us | settle_pd_us | iref_forced_ratio | iref_pd_ratio | iref_ratio |
+|---|---|---|---|---|---|---|---|
+| tt_1u | 91.92 | 500 | 500 | 500 | 11.43 | 0.4236 | 0 |
+| tt_100u | 101.4 | 500 | 500 | 500 | 2.16 | 0.08008 | 0 |
+| ss_cold_1v8_1u | 100.1 | 302 | 500 | 500 | 2.033e-06 | 2.161e-06 | 2.033e-06 |
+| ss_cold_1v8_100u | 210.9 | 500 | 500 | 500 | 8.695e-05 | 9.242e-05 | 0 |
+| ff_hot_1v8_1u | 104 | 500 | 500 | 500 | 0.3121 | 0.3682 | 0 |
+| ff_hot_1v8_100u | 106 | 500 | 500 | 500 | 0.3045 | 0.3593 | 0 |
+| ss_cold_1v8_seed1 | 98.93 | 312 | 500 | 500 | 2.166e-06 | 2.22e-06 | 2.166e-06 |
+| ss_cold_1v8_seed2 | 98.46 | 313 | 500 | 500 | 2.143e-06 | 2.189e-06 | 2.143e-06 |
+| ss_cold_1v8_seed3 | 99.84 | 304 | 500 | 500 | 2.046e-06 | 2.138e-06 | 2.046e-06 |
+| ss_cold_1v8_seed4 | 128 | 500 | 500 | 500 | 7.202e-07 | 1.514e-06 | 0 |
+| ss_cold_1v8_seed5 | 98.74 | 304 | 500 | 500 | 1.768e-06 | 2.143e-06 | 1.768e-06 |
+| ss_cold_1v8_seed6 | 99.62 | 303 | 500 | 500 | 1.3e-06 | 2.089e-06 | 1.3e-06 |
+| ss_cold_1v8_seed7 | 112.1 | 500 | 500 | 500 | -9.095e-08 | 1.727e-06 | 0 |
+| ss_cold_1v8_seed8 | 98.56 | 306 | 500 | 500 | 2.134e-06 | 2.181e-06 | 2.134e-06 |
+| ss_cold_1v8_seed9 | 101.3 | 297 | 500 | 500 | 1.674e-06 | 2.065e-06 | 1.674e-06 |
+| ss_cold_1v8_seed10 | 100.9 | 302 | 500 | 500 | 1.936e-06 | 2.151e-06 | 1.936e-06 |
 
-### Drift of the 100 mV code
+SG13G2, `python -m pdbgr.startup ihp design/sizing_ihp.json build/startup_ihp`:
 
-Made by `signoff sim signoff/pdbgr_KIT.toml drift --schematic --corner CORNER --out /tmp/r1/KIT_drift_CORNER`.
+| Run | final_mv | settle_us | settle_forced_us | settle_pd_us | iref_forced_ratio | iref_pd_ratio | iref_ratio |
+|---|---|---|---|---|---|---|---|
+| tt_1u | failed: ngspice stopped (Timestep too small) | | | | | | |
+| tt_100u | failed: ngspice stopped (Timestep too small) | | | | | | |
+| ss_cold_1v8_1u | failed: ngspice stopped (Timestep too small) | | | | | | |
+| ss_cold_1v8_100u | failed: ngspice stopped (Timestep too small) | | | | | | |
+| ff_hot_1v8_1u | 101.3 | 255 | 500 | 500 | 0.5383 | 0.5091 | 0.5091 |
+| ff_hot_1v8_100u | 101.3 | 331 | 500 | 500 | 0.5378 | 0.5087 | 0.5087 |
+| ss_cold_1v8_seed1 | failed: ngspice stopped (Timestep too small) | | | | | | |
+| ss_cold_1v8_seed2 | failed: ngspice stopped (Timestep too small) | | | | | | |
+| ss_cold_1v8_seed3 | 99.72 | 296 | 500 | 500 | 7.465 | 0.0003133 | 0.0003133 |
+| ss_cold_1v8_seed4 | 100.9 | 285 | 500 | 500 | 1.13 | -1.771e-05 | -1.771e-05 |
+| ss_cold_1v8_seed5 | failed: ngspice stopped (Timestep too small) | | | | | | |
+| ss_cold_1v8_seed6 | failed: ngspice stopped (Timestep too small) | | | | | | |
+| ss_cold_1v8_seed7 | failed: ngspice stopped (Timestep too small) | | | | | | |
+| ss_cold_1v8_seed8 | failed: ngspice stopped (Timestep too small) | | | | | | |
+| ss_cold_1v8_seed9 | failed: ngspice stopped (Timestep too small) | | | | | | |
+| ss_cold_1v8_seed10 | failed: ngspice stopped (Timestep too small) | | | | | | |
 
-| Kit | Corner | Start (mV) | -40 C (mV) | 125 C (mV) | drift.error_pct | drift.box_ppm |
-|---|---|---|---|---|---|---|
-| SKY130 | tt | 100.34 at 25 C | 100.11 | 100.11 | 0.34 | 14.1 |
-| SKY130 | ss_cold_1v8 | 100.28 at 25 C | 100.01 | 99.95 | 0.28 | 20.3 |
-| SKY130 | ff_hot_1v8 | 100.34 at 25 C | 100.04 | 100.28 | 0.35 | 19.0 |
-| SG13G2 | tt | 100.98 at 77 C | 99.59 | 102.75 | 2.75 | 207 |
-| SG13G2 | ss_cold_1v8 | 101.41 at 77 C | 99.57 | 103.60 | 3.60 | 244 |
-| SG13G2 | ff_hot_1v8 | no operating point at 77 C | | | | |
+On SKY130 the committed start-up leaves the zero-current state only from a supply ramp. From the forced zero-current point and from PD let go, IREF stays at about 2e-6 of its normal value at ss_cold_1v8, in every one of the 10 samples. From a 1 us ramp at ss_cold_1v8 it settles to 1% in 302 us, and in 297 to 313 us in 8 of the 10 samples; samples 4 and 7 end at 128 and 112 mV, still moving. At tt and ff_hot_1v8 no ramp run gives a final value (tt, 1 us: 91.9 mV at 500 us and still moving), and at tt the forced run ends at 2.2 and 11.4 times the ramp run's IREF, so the block hunts. No case meets startup_time (200 us) or startup_current (0.9).
 
-SKY130 meets drift_100mv (2%) at all three corners on the schematic. SG13G2 misses it at tt and ss_cold_1v8, at the hot end: VREFD rises by 1.8 to 2.2 mV from 77 to 125 C, the rise that the core deck showed, which the review of the SG13G2 bipolar unit puts on the collector-substrate leakage of the npn13G2 (about 85 pA per device at 125 C against a few nA of emitter current). A turnover temperature above 27 C in the sizing would spread the error over both ends (at tt a slope of -17.5 uV/C would leave about 1%), but it changes the sizing rule of the plan and is not done. Each miss is listed in signoff/pending.
+On SG13G2, 12 of the 16 runs stop with "Timestep too small" at the npn13G2 Q1 or at node sm, which voids them. At ff_hot_1v8 the ramp settles in 255 us (1 us ramp) and 331 us (100 us ramp), and from the forced point and from PD let go IREF reaches only 0.51 to 0.54 of its normal value at 500 us. Samples 3 and 4 at ss_cold_1v8 settle from the ramp in 296 and 285 us and do not start from the forced point or PD.
 
-## Headroom, current and leakage
+### A second start-up, tried and not taken
 
-design/headroom_sky130.md and design/headroom_ihp.md are generated by `make headroom` (`python -m pdbgr.headroom KIT design/sizing_KIT.json build/netlist/pdbgr_core_KIT.spice build/design/headroom_KIT.md`). Each holds, at VDD 1.8 and 3.6 V at ss -40 C and ff 125 C and at tt 3.3 V 27 C, for codes 0, 3 and 7, the VDS of every current source and the distance of both amplifiers' nodes to the rails, flagged below 0.15 V. It also holds the supply current against the plan's budget and the leakage into VOUT1 at ff 125 C as a VREFD shift. A condition where ngspice finds no operating point, or settles more than 20% off the code, is written as such.
+A second circuit was built and run on SKY130 in this issue, and is not in the netlist:
 
-| Kit | Least VDS | Least output to a rail | IDD at tt | VOUT1 leakage at ff 125 C |
-|---|---|---|---|---|
-| SKY130 | 0.44 V (cascode, ff 125 C) | 0.19 V (VOUT2, ff 125 C) | 577 nA | -1.5 pA, 6 uV of VREFD against 2 mV |
-| SG13G2 | 0.12 V, flagged (cascode, ff 125 C) | 0.14 V, flagged (first-stage output, ff 125 C) | no operating point at 27 C | -8.3 pA, 28 uV against 2 mV |
+- The comparator is a pMOS pair with gates at Q1's emitter and at the replica unit, whose copy of IREF runs through its own cascode, so that with PG pulled far down the replica does not run ahead of Q1.
+- The pull signal sk is held high by an always-on chain of 40 pMOS of 0.5/20 um with gates at VSS, and pulled low only through nMOS gated by the comparator's output in series with a wide copy of a PG-derived bias. With no current in the core, sk is high through a DC path. Pull-ups that rest on leakage do not hold in simulation: on SKY130 every thick-oxide device tried (0.5 to 20 um wide) carries 1.81 pA at VGS = 0 and VDS = 1.8 V at ss -40 C, and 3.3 pA at 3.3 V at tt, which is ngspice's gmin of 1e-12 S times VDS, so gmin and not the devices decides such a node.
+- The pull lifts the CG second-stage input through a chain of long pMOS from VDD, so that the amplifier's own output stage pulls PG down at that current over the Miller capacitor. A pull straight on PG drags that input through the Miller capacitor below VSS (to -0.42 V at ff_hot_1v8 in one run), and the amplifier needs about 100 us to bring it back, during which IREF fell from 500 nA to 17 nA and the start-up pulled again.
 
-On SKY130 the ss -40 C, 1.8 V case has no operating point at any code, and at ss -40 C, 3.6 V the start-up node sits at 1.1 V, so its inverter draws about 2.7 uA and the total is 3.3 uA against the 1.2 uA worst-corner budget. On SG13G2, 10 of the 15 conditions have no operating point, among them tt at 27 C, because the report solves each point from its guess and the npn13G2 stalls ngspice below about 50 C. The leakage into VOUT1 comes almost wholly from the power-down pull (1/4 um). Junction leakage is not in the figure, because the netlist has no drawn diffusion areas.
-
-## Start-up
-
-No start-up bench is written yet. Transients on SKY130 from a 1 us supply ramp at code 3 show that the start-up circuit does not serve:
-
-- At tt the comparator runs on 1 to 3 nA, so sn slews at about 55 mV/us and hangs between 0.6 and 1.2 V. It holds the PG pull on while IREF is already above nominal, and VREFD stays between 80 and 90 mV from 100 to 450 us.
-- At ss_cold_1v8, VREFD cycles between 50 and 150 mV with a period of about 125 us and does not settle within 2 ms.
-- From a forced zero-current state (PG at VDD) IREF stays at zero at tt, ss_cold_1v8 and ff_hot_1v8. At VGS = 0 both comparator nMOS carry fA to pA, and the wider reference side does not win against the other devices on sn.
-- At ff_hot_1v8 the block settles, but 1% settling takes 570 to 660 us against 200 us.
-- At ss_cold_1v8 in normal operation the comparator turns the pull on 0.7 mV of Q1's VBE below its operating point.
-
-The last four findings come from the netlist review (design review DR-10), which replaced the comparator by a 20 us kick and saw ss_cold_1v8 settle at 100.1 and 199.2 mV. The 10 mismatch samples at ss_cold_1v8 were not run. The start-up rows, the startup bench and the start-up cell stay in signoff/pending.
+With an injection chain of 8 devices, tt starts from the forced zero-current point and from PD let go and settles to 1% in 330 to 375 us. With 4 devices, tt hunts after PD is let go (VREFD 204 mV at 400 us), and with 6 devices ss_cold_1v8 does not leave the zero-current state within 400 us after PD is let go. A fixed injection from VDD is about five times stronger at 3.3 V than at 1.8 V, so no chain length served both. On SG13G2 the trim deck's operating point at 77 C landed on a zero-current point with the pull on, and its sweep left the running branch at tt, where the committed netlist gives figures. The design review table holds its review (DR-11).
 
 ## Faults
 
