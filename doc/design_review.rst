@@ -116,10 +116,10 @@ Findings
      - The startup bench and the start-up rows, the loop bench; for (5) the current bench of the top cell
      - Open. (1) to (4) stand as listed items (``project:cell:startup``, ``project:bench:startup``, the startup rows of both kits). The cascodes at VOUT1 moved the CG crossover by 2%, and the headroom at ss_cold_1v8 with a kick in place of the comparator was 0.41 V on the PG mirror and 0.30 V or more on the tail, both without fault
    * - DR-11 A second start-up, tried and not taken
-     - A start-up whose pull signal is held high by an always-on chain of 40 long pMOS (a DC path, drawing tens of nA against the plan's "no more than leakage"), released through the comparator's output in series with an IREF copy, and whose pull lifts the CG second-stage input instead of sinking PG. One reviewer had only the specification and this change; its findings follow in the next update of this row.
+     - A start-up whose pull signal is held high by an always-on chain of 40 long pMOS (a DC path, drawing tens of nA against the plan's "no more than leakage"), released through the comparator's output in series with an IREF copy, and whose pull lifts the CG second-stage input instead of sinking PG. One reviewer had only the specification and this change (injection chain of 6 devices) and ran SKY130 decks; every SG13G2 transient stopped with Timestep too small. (1) startup_time fails at every corner run: 302 us (ss_cold_1v8, 1 us ramp), 417 us (100 us ramp), 405 and 481 us at tt, 752 us at ff_hot_1v8; the injection drives the second-stage input to about VDD, PG to about 0 V, and IREF peaks at 9 to 27 times nominal (supply current up to 8.1 mA at 3.6 V). (2) The injection alone gives 39 nA at ss -40 C 1.8 V, 296 nA at tt 3.3 V and 418 nA at ss -40 C 3.6 V, so from a forced zero-current point at ss_cold_1v8 PG falls at 1.6 mV/us and iref_ratio is 0.25 at 400 us (0.28 and 0.15 in two mismatch samples), 1.00 at 800 us. (3) PD let go at ss_cold_1v8: the Miller capacitor lifts PG to 2.036 V, 0.24 V above VDD, IREF is still zero at 1000 us and VREFD settles at 1589 us. (4) The pull lets go at 69% of nominal IREF at ss_cold_1v8, 58% at tt and 31% at ff_hot_1v8. (5) No hysteresis at ss_cold_1v8: the nMOS hysteresis switch has 0.40 V of gate drive and stays off; at tt it works (58.2 and 54.7 nA). No fault: supply current 0.615 uA at tt (the chain 44 nA of it), sk at 0.092 and 0.015 V against the chain at 3.6 V, the injection off once settled, two mismatch samples settling at 106.9 and 107.5 nA. At 3.6 V with a 0.5 us step two runs converged to non-physical states (na at -179.5 V); the reviewer used 0.05 us steps there
      - Not taken into the netlist: a fixed injection from VDD is about five times stronger at 3.3 V than at 1.8 V, so SKY130 hunts at tt with a short chain and does not start at ss_cold_1v8 within 400 us with a longer one, and the SG13G2 trim deck's operating point at 77 C lands on a zero-current point with the pull on
      - The startup bench (benches/startup_KIT.sp, python -m pdbgr.startup); tests/test_benches.py::test_trim_codes_follow_eq12 for the SG13G2 trim
-     - Open. The circuit and its runs are described in the netlist guide (Start-up); the start-up items stay listed (``project:cell:startup``, the startup rows of both kits)
+     - Open. The circuit and its runs are described in the netlist guide (Start-up); (1) to (5) hold for that circuit, which is not in the netlist; the start-up items stay listed (``project:cell:startup``, the startup rows of both kits)
 
 Faults
 ------
