@@ -31,7 +31,67 @@ The CG amplifier has two stages. The first is the pMOS pair on VOUT1 and the bra
 
 Every element of M1 and M2 is one device of its fingers, with its bulk on its own device's source (DR-1). Each element has exactly one pair of switches: an nMOS pass switch from the gate line (VOUT1 or VOUT2) to the element's gates and a pMOS parking switch from the element's gates to its own device's source. Both are driven by the element's select line, so a high line joins the element and a low line parks it at VGS = 0 (CR-1). The switches on VOUT1 and the power-down pull on VOUT1 are 1/4 um, the ones on VOUT2 1/1 um (CR-2). The R3 string runs from the M2 source to the M1 source, and each s3 line switches the PG-mirror tail to its tap through a pMOS, which an inverter drives from the line. The nMOS 1:1 mirror and the PG mirror have the sizes of the mismatch budget. The second stage is an nMOS common source on VOUT2 with a pMOS load from PG, compensated by 4 pF from VOUT2 to its input through six zero-resistor units.
 
-### Start-up
+### Start-up and power-down
+
+A PG-mirror replica of 1/21 of a branch feeds one more bipolar unit. Two nMOS compare the node of Q1 with the replica's node, the replica side being twice as wide, and a pMOS mirror turns their difference into the node sn. While Q1 carries less than about 2.6 times the replica current (about 12% of IREF, where Q1 normally carries 38% at 27 C), sn is high and an nMOS of 1/20 um pulls PG low. A hysteresis device on the Q1 side holds sn low once released.
+
+PD high pulls PG to VDD, disables the start-up pull, and pulls VOUT1, VOUT2 and both second-stage inputs to VSS. Every tail is fed from PG, so each turns off with it.
+
+## Bench figures
+
+The trim and drift decks are generated with the netlist (`python -m pdbgr.benches KIT design/sizing_KIT.json benches`) and run by sign-off on the schematic until the layout exists. The trim deck finds each code's operating point at the corner's temperature with the select sources switched between codes. The drift deck runs the 100 mV code from a start point (25 C on SKY130, 77 C on SG13G2) up to 125 C and down to -40 C in steps that land on both ends. Both decks set `reltol=1e-5`, because at the default Newton's iteration stops up to 0.3 mV from the solution on VOUT2, and both stop with an error on a point off the running branch (VOUT1 outside 0.05 to 1 V, PG outside the supply, or VREFD outside its range), so that a junk point never passes as a figure.
+
+The two kits need different solving:
+
+- On SKY130, sign-off runs ngspice with `ngbehavior=hsa`, and under it a `dc` sweep does not start each point from the last one, but solves every point afresh from the nodesets. Far from them Newton's iteration fails, and the gmin and transient fallbacks return junk without an error (in a first version of the drift deck, -4.8 kV at 89.5 C). The SKY130 decks therefore solve one temperature at a time and carry each solution into the next point's nodesets with `alterparam` and `reset`. The trim deck walks from 27 C to the corner's temperature in 2.5 C steps, then solves each code from the last one. The first version's sparse solver also put sweep points at kilovolts, so the decks use KLU.
+- On SG13G2, sweeps do carry from point to point, but the first point is found from the guess only at some temperatures and supplies, because the npn13G2 at a few nA stalls Newton's iteration even from nodesets at the exact solution. The decks start at 77 C and sweep to the corner's temperature, and each trim code starts afresh from the guess at 77 C.
+
+### Trim
+
+Made by `signoff sim signoff/pdbgr_KIT.toml trim --schematic --corner CORNER --out /tmp/r1/KIT_trim_CORNER`.
+
+| Code | SKY130 tt (mV) | SKY130 ss_cold_1v8 (mV) | SKY130 ff_hot_1v8 (mV) | SG13G2 tt (mV) | Eq. 12, SKY130 (mV) |
+|---|---|---|---|---|---|
+| 0 | 25.178 | 25.100 | 24.926 | 24.969 | 24.99 |
+| 1 | 50.399 | 50.236 | 50.232 | 49.956 | 49.98 |
+| 2 | 75.244 | 75.035 | 75.090 | 74.995 | 74.97 |
+| 3 | 100.34 | 100.01 | 100.28 | 100.12 | 99.96 |
+| 4 | 125.25 | 124.81 | 125.25 | 125.06 | 124.95 |
+| 5 | 150.36 | 149.76 | 150.47 | 149.97 | 149.94 |
+| 6 | 175.15 | 174.39 | 175.33 | 174.88 | 174.93 |
+| 7 | 200.28 | 199.17 | 200.66 | 200.00 | 199.92 |
+| trim.error_pct | 0.80 | 0.47 | 0.46 | 0.13 | |
+| trim.min_step_mv | 24.79 | 24.64 | 24.86 | 24.91 | |
+
+SKY130 meets code_accuracy (5%) and code_steps at all three corners on the schematic, and SG13G2 at tt. On SG13G2 the trim deck finds no operating point at 77 C at ss_cold_1v8 and ff_hot_1v8 (ngspice's "Transient op failed"), so both 1.8 V corners give no trim figures and stand in signoff/pending. tests/test_benches.py runs the tt decks and holds every code within 2% of Eq. 12, and it checks code 3 of SKY130 against a plain .op with that code's own full-node guess, which agrees within 0.01 mV. The same check caught the 0.3 mV error of the default reltol.
+
+### Drift of the 100 mV code
+
+Made by `signoff sim signoff/pdbgr_KIT.toml drift --schematic --corner CORNER --out /tmp/r1/KIT_drift_CORNER`.
+
+| Kit | Corner | Start (mV) | -40 C (mV) | 125 C (mV) | drift.error_pct | drift.box_ppm |
+|---|---|---|---|---|---|---|
+| SKY130 | tt | 100.34 at 25 C | 100.11 | 100.11 | 0.34 | 14.1 |
+| SKY130 | ss_cold_1v8 | 100.28 at 25 C | 100.01 | 99.95 | 0.28 | 20.3 |
+| SKY130 | ff_hot_1v8 | 100.34 at 25 C | 100.04 | 100.28 | 0.35 | 19.0 |
+| SG13G2 | tt | 100.98 at 77 C | 99.59 | 102.75 | 2.75 | 207 |
+| SG13G2 | ss_cold_1v8 | 101.41 at 77 C | 99.57 | 103.60 | 3.60 | 244 |
+| SG13G2 | ff_hot_1v8 | no operating point at 77 C | | | | |
+
+SKY130 meets drift_100mv (2%) at all three corners on the schematic. SG13G2 misses it at tt and ss_cold_1v8, at the hot end: VREFD rises by 1.8 to 2.2 mV from 77 to 125 C, the rise that the core deck showed, which the review of the SG13G2 bipolar unit puts on the collector-substrate leakage of the npn13G2 (about 85 pA per device at 125 C against a few nA of emitter current). A turnover temperature above 27 C in the sizing would spread the error over both ends (at tt a slope of -17.5 uV/C would leave about 1%), but it changes the sizing rule of the plan and is not done. Each miss is listed in signoff/pending.
+
+## Headroom, current and leakage
+
+design/headroom_sky130.md and design/headroom_ihp.md are generated by `make headroom` (`python -m pdbgr.headroom KIT design/sizing_KIT.json build/netlist/pdbgr_core_KIT.spice build/design/headroom_KIT.md`). Each holds, at VDD 1.8 and 3.6 V at ss -40 C and ff 125 C and at tt 3.3 V 27 C, for codes 0, 3 and 7, the VDS of every current source and the distance of both amplifiers' nodes to the rails, flagged below 0.15 V. It also holds the supply current against the plan's budget and the leakage into VOUT1 at ff 125 C as a VREFD shift. A condition where ngspice finds no operating point, or settles more than 20% off the code, is written as such.
+
+| Kit | Least VDS | Least output to a rail | IDD at tt | VOUT1 leakage at ff 125 C |
+|---|---|---|---|---|
+| SKY130 | 0.44 V (cascode, ff 125 C) | 0.19 V (VOUT2, ff 125 C) | 577 nA | -1.5 pA, 6 uV of VREFD against 2 mV |
+| SG13G2 | 0.12 V, flagged (cascode, ff 125 C) | 0.14 V, flagged (first-stage output, ff 125 C) | no operating point at 27 C | -8.3 pA, 28 uV against 2 mV |
+
+On SKY130 the ss -40 C, 1.8 V case has no operating point at any code, and at ss -40 C, 3.6 V the start-up node sits at 1.1 V, so its inverter draws about 2.7 uA and the total is 3.3 uA against the 1.2 uA worst-corner budget. On SG13G2, 10 of the 15 conditions have no operating point, among them tt at 27 C, because the report solves each point from its guess and the npn13G2 stalls ngspice below about 50 C. The leakage into VOUT1 comes almost wholly from the power-down pull (1/4 um). Junction leakage is not in the figure, because the netlist has no drawn diffusion areas.
+
+## Start-up
 
 ### The startup bench
 
