@@ -167,11 +167,11 @@ A second circuit was built and run on SKY130 in this issue, and is not in the ne
 
 With an injection chain of 8 devices, tt starts from the forced zero-current point and from PD let go and settles to 1% in 330 to 375 us. With 4 devices, tt hunts after PD is let go (VREFD 204 mV at 400 us), and with 6 devices ss_cold_1v8 does not leave the zero-current state within 400 us after PD is let go. A fixed injection from VDD is about five times stronger at 3.3 V than at 1.8 V, so no chain length served both. On SG13G2 the trim deck's operating point at 77 C landed on a zero-current point with the pull on, and its sweep left the running branch at tt, where the committed netlist gives figures. The design review table holds its review (DR-11).
 
-Four variants of the pull were run on SKY130 at the three corners (1 us ramp, forced zero-current point, PD let go; scripts outside the repository, 500 us each), with the hysteresis switch made a pMOS on the inverted pull signal:
+Four variants of the pull, one of them in two versions, were run on SKY130 at the three corners (1 us ramp, forced zero-current point, PD let go; scripts outside the repository, 500 us each), with the hysteresis switch made a pMOS on the inverted pull signal:
 
 - The seed current fed into the CG amplifier's tail, and a 200/0.5 um pMOS steering the tail into the second-stage input: ss_cold_1v8 did not leave the zero-current state within 500 us from the forced point or PD, and tt hunted after a forced start.
 - The same with a diode holding the second-stage input while the pull is on: no start at ss_cold_1v8 within 500 us in any case, and tt ended at non-physical points (PG at 0.2 V, IREF read as -889 uA).
-- Two signals: sk from the comparator alone (a PG copy holds it high), and sz, held high by the always-on chain and pulled low by a wide IREF copy once IREF passes 5 to 20% of nominal; sz gates a seed current into the CG amplifier's tail, and sk holds tb at VSS and adds a pMOS beside apb to tip the amplifier. From the forced zero-current point no corner started within 500 us, because the tip hangs on sk, which has no DC hold, and the seed alone leaves the amplifier balanced at zero input; from a 1 us ramp, ss_cold_1v8 hunted with the Miller capacitor at 24 and at 12 pF, and tt at 12 pF.
+- Two signals: sk from the comparator alone (a PG copy holds it high), and sz, held high by the always-on chain and pulled low by a wide IREF copy once IREF passes 5 to 20% of nominal; sz gates a seed current into the CG amplifier's tail, and sk holds tb at VSS and adds a pMOS beside apb to tip the amplifier. From the forced zero-current point no corner started within 500 us, because the tip hangs on sk, which has no DC hold, and the seed alone leaves the amplifier balanced at zero input; from a 1 us ramp, ss_cold_1v8 hunted with the Miller capacitor at 24 and at 12 pF, and tt at 12 pF. With the tip also on sz and a seed chain of 3 devices, no corner started from the forced point or PD within 500 us except tt, which ended at non-physical points (2.3 uA), and tt and ss_cold_1v8 hunted from a 1 us ramp.
 - The injection of 8 devices with the CG Miller capacitor at 12 pF in place of 24 pF: tt from a 1 us ramp settled in 222 us and ff_hot_1v8 in 330 us, but tt hunted after a forced start and after PD (VREFD 231 and 251 mV at 500 us), ss_cold_1v8 from a ramp ended at PG = 0 V with 920 nA, and PD let go at ss_cold_1v8 did not start within 500 us.
 
 What these runs show: the pull must move PG about 1 V against about 25 pF of mirror gates and PG capacitor, which takes a few hundred nA for a start within 100 us at ss_cold_1v8, while any pull fed from VDD grows about ten times from 1.8 to 3.6 V and then overdrives the CG loop, whose 24 pF Miller capacitor settles to 1% in about 300 us even from a clean start. A start-up that meets the rows needs a pull that scales with IREF once current flows, and a faster CG loop; both change the plan's Circuit section and wait for a design review before they are built.
