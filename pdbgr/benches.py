@@ -9,7 +9,6 @@ from pdbgr import netlist
 from pdbgr.sizing import CODES, SizingError, replace_text, row
 from pdbgr.spice import SimulationError
 
-BENCHES = ("trim", "drift", "startup")
 REFERENCE_VDD = 3.3
 # the temperature where the operating point is found from the guess; on SG13G2 the npn13G2 at nA
 # stalls Newton's iteration at 27 C, so its benches start at 77 C and sweep down to the point

@@ -120,11 +120,15 @@ def run(deck, folder, kit_name="sky130"):
     return figures(result.stdout)
 
 
+def worker_count(workers=None):
+    """Runs side by side: as asked, else PDBGR_JOBS, else one per core."""
+    return max(1, workers or int(os.environ.get("PDBGR_JOBS", os.cpu_count() or 1)))
+
+
 def run_all(decks, folder, kit_name, workers=None):
     """Run named decks side by side, each in its own folder; return their figures by name."""
-    workers = workers or int(os.environ.get("PDBGR_JOBS", os.cpu_count() or 1))
     folder = Path(folder)
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+    with ThreadPoolExecutor(max_workers=worker_count(workers)) as pool:
         jobs = {name: pool.submit(run, deck, folder / name, kit_name) for name, deck in decks.items()}
         return {name: job.result() for name, job in jobs.items()}
 

@@ -58,7 +58,7 @@ def study(kit_name, table_path, folder, samples=SAMPLES, workers=None):
         except (spice.SimulationError, StartupError) as error:
             return name, str(error)
 
-    with ThreadPoolExecutor(max_workers=workers or 8) as pool:
+    with ThreadPoolExecutor(max_workers=spice.worker_count(workers)) as pool:
         return dict(pool.map(one, planned))
 
 

@@ -27,7 +27,7 @@ def rc_run(tmp_path, final_mv=FINAL_MV, drift_mv=0.0, expected=FINAL_MV):
 def test_settling_time_of_an_rc_step_against_the_hand_calculation(tmp_path):
     figures = rc_run(tmp_path)
     hand = TAU_US * math.log(1 / benches.SETTLE_BAND)
-    print(f"startup: RC step of {TAU_US:g} us: settles in {figures['settle_us']:.2f} us, by hand {hand:.2f} us")
+    print(f"startup: RC step of {TAU_US:g} us: settles in {figures['settle_us']:.2f} us; tau ln(1/band) gives {hand:.2f} us")
     assert figures["normal_ok"] == 1
     assert figures["settle_us"] == pytest.approx(hand, abs=1.5 * benches.STARTUP_STEP_US)
 

@@ -107,7 +107,7 @@ The bench is not in the sign-off configurations yet. One run took 10 to 15 minut
 
     python -m pdbgr.startup KIT design/sizing_KIT.json build/startup_KIT
 
-which runs each corner at both ramps and 10 mismatch samples at ss_cold_1v8 with a 1 us ramp, eight at a time, and prints the table below. It uses the kit's process corner models only; the resistor and capacitor corners of sign-off's corners are not applied.
+which runs each corner at both ramps and 10 mismatch samples at ss_cold_1v8 with a 1 us ramp, as many at a time as PDBGR_JOBS says (one per core if unset; the figures below ran eight at a time), and prints the table below. It uses the kit's process corner models only; the resistor and capacitor corners of sign-off's corners are not applied.
 
 ### Figures of the committed start-up
 
