@@ -41,6 +41,14 @@ FLAT_BAND = 0.001
 FLAT_SHARE = 0.1
 NORMAL_TOLERANCE = 0.05
 PD_RELEASE_US = 2.0
+# code changes from the running state of the old code: each case's old and new code, when the
+# lines switch, their edge and series resistance, the run's length and output step
+CODE_CHANGES = ((7, 3), (0, 1))
+CHANGE_AT_US = 50.0
+CHANGE_EDGE_NS = 10.0
+SELECT_OHM = 1000.0
+CHANGE_RUN_US = 800.0
+CHANGE_STEP_US = 0.5
 # trapezoidal steps ring on the fast start and end on points no circuit gives
 STARTUP_SOLVER = ("* a shunt on every node, the KLU solver, Gear's method, and output at each step",
                   ".option rshunt=1e12 klu method=gear interp")
@@ -327,6 +335,77 @@ def startup(table):
     return "\n".join(lines) + "\n"
 
 
+def set_code(table, code, old=None):
+    """The select levels at a code; with old, the lines hold the old code and switch to this one at the change."""
+    first = netlist.select_levels(table, code if old is None else old)
+    last = netlist.select_levels(table, code)
+    words = [f"{name}_{port}={levels[port]}" for port in first for name, levels in (("was", first), ("now", last))]
+    return [f"alterparam {word}" for word in words] + ["reset"]
+
+
+def change_run(old, new):
+    """The transient of one change and its settling time to the band around the new code's value."""
+    name = f"change{old}{new}"
+    return [f"tran {CHANGE_STEP_US:g}u {CHANGE_RUN_US:g}u",
+            "let vrefd = (v(VOUT2) - v(VOUT1)) * 1000", "let last = length(vrefd) - 1",
+            f"let target = $target{old}{new}", f"let band = {SETTLE_BAND:g} * abs(target)",
+            "let dev = abs(vrefd - target)",
+            "* the settling time: after the last point outside the band, from the change",
+            "let k = last", "while k >= 0", "if dev[k] > band", "break", "end", "let k = k - 1", "end",
+            "if k < last", "let k = k + 1", "end",
+            f"let {name}_us = time[k] * 1e6 - {CHANGE_AT_US:g}",
+            f"if {name}_us < 0", f"let {name}_us = 0", "end",
+            "* a run that ends outside the band has not settled",
+            f"if dev[last] > band", f"let {name}_us = {CHANGE_RUN_US - CHANGE_AT_US:g}", "end",
+            f"let {name}_end_mv = vrefd[last]",
+            f'echo "settle_{old}to{new}_us = $&{name}_us"', f'echo "target_{old}to{new}_mv = $&target"',
+            f'echo "end_{old}to{new}_mv = $&{name}_end_mv"',
+            f"set {name}_us = $&{name}_us", "destroy $curplot"]
+
+
+def code_change(table):
+    """Code changes from the running state of the old code, with the select lines at VDD level."""
+    kit = table["kit"]
+    start = START_C[kit]
+    lines = head(table, f"pdbgr_core code-change bench on {kit}")
+    lines.append(f"* select lines at VDD level through {SELECT_OHM:g} Ohm; the control section sets each case")
+    after = CHANGE_AT_US + CHANGE_EDGE_NS / 1000
+    levels = netlist.select_levels(table, 0)
+    lines += in_rows(".param", [f"{name}_{port}=0" for port in levels for name in ("was", "now")])
+    for port in levels:
+        was, now = f"{{vdd*was_{port}}}", f"{{vdd*now_{port}}}"
+        lines += [f"vsel_{port} {port}_in 0 dc {was} pwl(0 {was} {CHANGE_AT_US:g}u {was} {after:g}u {now})",
+                  f"rsel_{port} {port} {port}_in {SELECT_OHM:g}"]
+    low, high = 0, TRIM_RANGE_MV
+    pairs = carried_nodes(table, CODE_CHANGES[0][1], start, switched=True)
+    lines += ["", *carried_nodesets(pairs), *STARTUP_SOLVER, ".option reltol=1e-5", "", ".control",
+              "let corner = $temp"]
+    previous = None
+    for old, new in CODE_CHANGES:
+        lines.append(f"* code {old} to code {new}: the new code's value at the corner's temperature")
+        if previous is None:
+            lines += set_code(table, new) + walk(pairs, start, low, high)
+        else:
+            # from the last case's old code, solved again so that its gates can be carried
+            lines += set_code(table, previous) + ["let t = corner", *point(low, high)]
+            lines += advance(pairs, gate_sources(table, new))
+        lines += [*set_code(table, new), "let t = corner", *point(low, high),
+                  f"set target{old}{new} = $&vrefd_point", "* the old code from the new one's solution",
+                  *advance(pairs, gate_sources(table, old)), *set_code(table, old), *point(low, high),
+                  *advance(pairs), *set_code(table, new, old), *change_run(old, new), ""]
+        previous = old
+    lines += [*longest([f"change{old}{new}_us" for old, new in CODE_CHANGES]), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def longest(names):
+    """settle_us, the longest of the cases' settling times, each held in a control variable."""
+    lines = [f"let settle_us = ${names[0]}"]
+    for name in names[1:]:
+        lines += [f"if ${name} > settle_us", f"let settle_us = ${name}", "end"]
+    return lines + ['echo "settle_us = $&settle_us"']
+
+
 def write(kit_name, table_path, folder):
     table = netlist.load(kit_name, table_path)
     folder = Path(folder)
@@ -334,7 +413,8 @@ def write(kit_name, table_path, folder):
     written = []
     from pdbgr.loop import deck as loop
 
-    for name, maker in (("trim", trim), ("drift", drift), ("startup", startup), ("loop", loop)):
+    for name, maker in (("trim", trim), ("drift", drift), ("startup", startup), ("loop", loop),
+                        ("codechange", code_change)):
         path = folder / f"{name}_{kit_name}.sp"
         replace_text(path, maker(table))
         written.append(path)

@@ -19,5 +19,5 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 ## Netlist
 
-`make netlist` writes the transistor-level netlist of pdbgr_core for each kit from its committed design table, with the trim, drift, loop and start-up bench decks, and checks its rules (pin list, bulks of the pair, switch pairs and their map, switch lengths on VOUT1, PG compensated to VDD only, the CG cascodes' own gate bias, no ideal element). `make headroom` writes the headroom, supply-current and VOUT1-leakage report of each netlist into build/design/. The committed copies are cells/sky130/pdbgr_core.spice, cells/ihp/pdbgr_core.spice, benches/ and design/headroom_*.md, and sign-off holds them equal to a fresh build. `signoff sim signoff/pdbgr_sky130.toml trim --schematic` runs a bench on the schematic. The loop bench (`signoff sim signoff/pdbgr_sky130.toml loop --schematic`) breaks the CG and DVG loops with Tian probes at every code and steps a current into branch A; sign-off runs it through `python -m pdbgr.loop`. `python -m pdbgr.ampoffset` runs the Monte Carlo of the CG amplifier's offset, and `python -m pdbgr.startup` the start-up study. doc/netlist.md describes the circuit and its figures.
+`make netlist` writes the transistor-level netlist of pdbgr_core for each kit from its committed design table, with the trim, drift, loop, code-change and start-up bench decks, and checks its rules (pin list, bulks of the pair, switch pairs and their map, switch lengths on VOUT1, PG compensated to VDD only, the CG cascodes' own gate bias, no ideal element). `make headroom` writes the headroom, supply-current and VOUT1-leakage report of each netlist into build/design/. The committed copies are cells/sky130/pdbgr_core.spice, cells/ihp/pdbgr_core.spice, benches/ and design/headroom_*.md, and sign-off holds them equal to a fresh build. `signoff sim signoff/pdbgr_sky130.toml trim --schematic` runs a bench on the schematic, and the codechange bench changes the code while the block runs. The loop bench (`signoff sim signoff/pdbgr_sky130.toml loop --schematic`) breaks the CG and DVG loops with Tian probes at every code and steps a current into branch A; sign-off runs it through `python -m pdbgr.loop`. `python -m pdbgr.ampoffset` runs the Monte Carlo of the CG amplifier's offset, and `python -m pdbgr.startup` the start-up study. doc/netlist.md describes the circuit and its figures.
 

@@ -92,6 +92,23 @@ Made by `signoff sim signoff/pdbgr_KIT.toml drift --schematic --corner CORNER --
 
 SKY130 meets drift_100mv (2%) at all three corners on the schematic. SG13G2 misses it at tt and ss_cold_1v8, at the hot end: VREFD rises by 2.7 mV from 77 to 125 C, the rise that the core deck showed, which the review of the SG13G2 bipolar unit puts on the collector-substrate leakage of the npn13G2 (about 85 pA per device at 125 C against a few nA of emitter current). An operating-point study of the SG13G2 tt sweep (VREFD, tb - VOUT1 and the tail over branch current at 77 to 125 C) found the amplifier's input difference at 0.065 to 0.083 mV and the tail within 0.03% of the branches, so the amplifier and the mirrors add nothing to the rise. At -40 C the same study read an input difference of 0.90 mV against 0.03 mV at -27 C, and VREFD 100.84 mV against 99.61 mV: the start-up's pull is partly on there (the start-up work that follows). A turnover temperature above 27 C in the sizing would spread the error over both ends, but it changes the sizing rule of the plan and is the next drift work. Each miss is listed in signoff/pending.
 
+### Code changes
+
+The code is a live input, so benches/codechange_sky130.sp and benches/codechange_ihp.sp change it while the block runs. Each deck finds the new code's operating point at the corner's temperature (as the trim deck does), then the old code's, and runs 800 us from that point with the select lines at VDD level through 1 kOhm, switching together at 50 us with 10 ns edges, and 1 pF on each output. It prints the time from the change until VREFD stays within 1% of the new code's value, for code 7 to 3 and code 0 to 1, and their longest as codechange.settle_us. A run that ends outside that band prints 750 us. The project row code_change holds it to the startup_time row's 200 us. tests/test_codechange.py checks the settling time on an RC step against the hand calculation (20 us times ln 100, 92.1 us), an end just inside and just outside the band, and the longer of two cases in either order.
+
+Made by `signoff sim signoff/pdbgr_KIT.toml codechange --schematic --corner CORNER --out /tmp/runs/KIT_codechange_CORNER`:
+
+| Kit | Corner | 7 to 3 (us) | 0 to 1 (us) | VREFD at 800 us, 7 to 3 | VREFD at 800 us, 0 to 1 |
+|---|---|---|---|---|---|
+| SKY130 | tt | 293.5 | 281 | 100.29 mV | 50.41 mV |
+| SKY130 | ss_cold_1v8 | not settled | not settled | 210.81 mV (100.35 mV expected) | 112.10 mV (50.45 mV expected) |
+| SKY130 | ff_hot_1v8 | 189 | 192 | 99.63 mV | 50.14 mV |
+| SG13G2 | tt | 99 | 87.5 | 100.23 mV | 50.01 mV |
+| SG13G2 | ss_cold_1v8 | 171.5 | 152 | 99.72 mV | 49.77 mV |
+| SG13G2 | ff_hot_1v8 | no operating point at the 77 C start, as in the trim deck | | | |
+
+A code change that turns on an M1 element fails at -40 C on SKY130. Codes 0 and 7 run M1 element 1 alone and code 1 element 0 alone, so a change from code 0 or 7 to any of codes 1 to 6 joins element 0, whose gates sit at its own source sm1 (about 1.34 V at ss_cold_1v8), to VOUT1 (about 0.32 V). Its gate charge lands on VOUT1, the CG loop does not recover, and the core cycles between the low-current state and the start-up's pull. At tt the same changes settle, but over the 200 us row. The row is listed in signoff/pending.
+
 ## Loop bench
 
 benches/loop_sky130.sp and benches/loop_ihp.sp are generated with the other decks. Sign-off runs them through `python -m pdbgr.loop KIT design/sizing_KIT.json` ([[bench]] loop), which breaks both loops in the netlist that it is given: the CG loop at PG (the drains of Xanca and of the top device Xapta move to a probe node) and the DVG loop at VOUT2 (the pass switches of the M2 elements take their gate line from the probe). Each loop is measured with a Tian probe, a current and a voltage injection whose results give the loop gain T = 1 / (2 - v + i) - 1, at all eight codes with 1 pF on each output. The bench prints, as the least over the codes, loop.pm_cg_deg and loop.pm_dvg_deg (the rows loop_margin_cg and loop_margin_dvg), the crossover and the DC gain of each loop, and per code the tap capacitances of VOUT1 and tb (the imaginary part of each node's admittance over ω at 200 kHz). A transient at the 100 mV code then steps 10 nA into branch A and prints loop.settle_us, the time until VREFD stays within 1% of its final value. Last, the command prints each margin, DC gain and the settling time beside its target (at least 55 degrees, at least 66 dB, at most 100 us), as text lines that sign-off does not read.
