@@ -211,7 +211,7 @@ def read_run(folder):
         raise CoreError(f"{folder}: the balance sweep holds {len(balance['v-sweep'])} points, not {POINTS}")
     middle = POINTS // 2
     return {"vrefd": crossing(balance["v-sweep"], balance["imbalance"]),
-            "iref": balance["iref"][middle], "itail": balance["itail"][middle]}
+            "iref": balance["iref"][middle], "itail": balance["itail"][middle], "iref_least": min(balance["iref"])}
 
 
 def judge(table, results):
@@ -268,18 +268,23 @@ def simulate(table, folder, codes=range(CODES)):
     return results
 
 
+def low_current_seeds(runs, iref_a):
+    """Seeds with a point of their balance sweep under LOW_CURRENT of IREF."""
+    return [seed for seed, run in runs.items() if run["iref_least"] < LOW_CURRENT * iref_a]
+
+
 def monte_carlo(table, folder, samples, code=None):
     """VREFD of mismatch samples 1 to samples at 27 C, seed n for sample n.
 
-    A sample whose operating point carries less than LOW_CURRENT of IREF sits in the core's
-    low-current state, which the start-up circuit must leave. Such samples are counted apart and
-    kept out of the spread."""
+    A sample with a point of its balance sweep at less than LOW_CURRENT of IREF sits in the core's
+    low-current state there, which the start-up circuit must leave, and a crossing between that
+    point and a running one is no VREFD. Such samples are counted apart and kept out of the spread."""
     code = table["mismatch_budget"]["code"] if code is None else code
     folder = Path(folder)
     decks = {f"sample{seed}": deck(table, code, mismatch=True, seed=seed) for seed in range(1, samples + 1)}
     spice.run_all(decks, folder, table["kit"])
     runs = {seed: read_run(folder / f"sample{seed}") for seed in range(1, samples + 1)}
-    low = [seed for seed, run in runs.items() if run["iref"] < LOW_CURRENT * table["fixed"]["iref_a"]]
+    low = low_current_seeds(runs, table["fixed"]["iref_a"])
     values = [run["vrefd"] for seed, run in runs.items() if seed not in low]
     missing = [seed for seed, run in runs.items() if seed not in low and run["vrefd"] is None]
     if missing:

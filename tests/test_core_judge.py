@@ -151,6 +151,23 @@ def test_short_balance_sweep_fails(tmp_path):
         coredeck.read_run(tmp_path)
 
 
+@pytest.mark.parametrize("low_point", [0, 3, 6])
+def test_a_sweep_point_in_the_low_current_state_is_read(tmp_path, low_point):
+    rows = [f" {0.085 + 0.005 * index:g} {(index - 3) * 1e-9:g} {8e-9 if index == low_point else 1e-7:g} 1e-7"
+            for index in range(coredeck.POINTS)]
+    (tmp_path / "balance.txt").write_text(" v-sweep imbalance iref itail\n" + "\n".join(rows) + "\n")
+    found = coredeck.read_run(tmp_path)
+    assert found["iref_least"] == pytest.approx(8e-9)
+    assert found["iref"] == pytest.approx(8e-9 if low_point == coredeck.POINTS // 2 else 1e-7)
+
+
+def test_low_current_seeds_just_either_side_of_the_bound():
+    bound = coredeck.LOW_CURRENT * 1e-7
+    runs = {1: {"iref_least": bound * 0.99}, 2: {"iref_least": bound * 1.01}, 3: {"iref_least": 1e-12}}
+    assert coredeck.low_current_seeds(runs, 1e-7) == [1, 3]
+    assert coredeck.low_current_seeds(dict(reversed(list(runs.items()))), 1e-7) == [3, 1]
+
+
 def test_no_balance_fails_and_cannot_be_listed():
     found = results(override={2: {"vrefd": None, "drift": [None] * 7}})
     verdicts = coredeck.judge(table(), found)
