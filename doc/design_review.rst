@@ -37,10 +37,10 @@ Only one cell is laid out so far, the SKY130 BJT array (bjt_array). Q1 is placed
      - Written, every rule passing on both kits
    * - Trim bench on the schematic
      - ``signoff run`` and ``signoff sim ... trim --schematic``, tests/test_benches.py
-     - code_accuracy and code_steps met at the three corners on SKY130 (0.82% at tt) and at tt and ss_cold_1v8 on SG13G2 (0.23% at tt); no SG13G2 figure at ff_hot_1v8
+     - code_accuracy and code_steps met at the three corners on SKY130 (0.75% at tt) and at tt and ss_cold_1v8 on SG13G2 (0.23% at tt); no SG13G2 figure at ff_hot_1v8
    * - Drift bench on the schematic
      - ``signoff run`` at the three corners
-     - SKY130 met at the three corners (0.32 to 0.39%). SG13G2 misses 2% at 125 C at tt and ss_cold_1v8 (3.84% and 4.33%) and leaves the running branch at ff_hot_1v8
+     - SKY130 met at the three corners (0.30 to 0.57%). SG13G2 misses 2% at 125 C at tt and ss_cold_1v8 (3.84% and 4.33%) and leaves the running branch at ff_hot_1v8
    * - Headroom report (design/headroom_sky130.md, design/headroom_ihp.md)
      - make headroom and [[rebuilt]]
      - Written. All 15 conditions have an operating point on both kits, and every current source keeps more than 0.15 V
@@ -52,13 +52,16 @@ Only one cell is laid out so far, the SKY130 BJT array (bjt_array). Q1 is placed
      - Caught by spec code_accuracy on both kits. The entry against drift_100mv waits for a drift bench that passes
    * - Loop bench (benches/loop_sky130.sp, benches/loop_ihp.sp, pdbgr/loop.py)
      - [[bench]] loop of both sign-off configurations at the three corners, tests/test_loop.py and tests/test_stepcheck.py
-     - loop_margin_cg and loop_margin_dvg met on the schematic at the three corners on both kits (least 63.6 and 64.9 degrees on SKY130, 77.8 and 62.5 on SG13G2); DC gain, settling and tap capacitances in the netlist guide (Loop bench)
+     - loop_margin_cg and loop_margin_dvg met on the schematic at the three corners on both kits (least 61.5 and 64.5 degrees on SKY130, 77.8 and 62.1 on SG13G2); DC gain, settling and tap capacitances in the netlist guide (Loop bench)
    * - CG amplifier offset
      - tests/test_amp_offset.py, 20 mismatch samples of the netlist at tt and ss_cold_1v8 on both kits, against the sizing budget
      - Sigma 0.506 and 0.504 mV on SKY130 (tt, ss_cold_1v8) against 0.448 mV budgeted, 0.393 and 0.395 mV on SG13G2 against 0.433 mV. SKY130 samples with the start-up's pull on or in the low-current state are counted apart and listed (``project:miss:pull_on_sky130_tt``, ``project:miss:pull_on_sky130_ss_cold_1v8``, ``project:miss:offset_low_current_sky130_ss_cold_1v8``)
    * - startup_mismatch row
      - Written in both configurations
      - Pending
+   * - Code-change bench (benches/codechange_sky130.sp, benches/codechange_ihp.sp)
+     - [[bench]] codechange and the project row code_change of both sign-off configurations at the three corners, tests/test_codechange.py
+     - Met on the schematic on both kits: codes 7 to 3 and 0 to 1 settle within 102 us on SKY130 and 152 us on SG13G2, against 200 us
 
 Findings
 --------
@@ -85,12 +88,12 @@ Findings
      - Unit-sized devices give 4 to 10% sigma/mean at the 100 mV code against the 2% monte_carlo limit
      - The sizing code computes each sensitivity and each source's deviation from the kit's mismatch models and sizes the CG amplifier, the DVG mirror and the PG mirror for 1.5%, with R1B / R1 kept at 0.40 to 0.45
      - Mismatch-budget report against a 40-sample Monte Carlo of the schematic, the monte_carlo row
-     - Budget written in the sizing code. The CG amplifier is held to 0.45 mV, with its folding sinks and top mirror measured as pairs by the characterisation (loop review LR-10). SKY130 meets 1.5% (cg_pair 86, pg_mirror 116, dvg_mirror 86 units). SG13G2 estimates 2.15% with both mirrors at the 128-unit cap, and a 40-sample Monte Carlo of the core deck gives 2.01% (``project:miss:mismatch_budget_ihp``). Still planned: ``project:cell:mirror``, ``project:bench:mc``, ``pdbgr_sky130:spec:monte_carlo``, ``pdbgr_ihp:spec:monte_carlo``
+     - Budget written in the sizing code. The CG amplifier is held to 0.45 mV, with its folding sinks and top mirror measured as pairs by the characterisation (loop review LR-10). SKY130 meets 1.5% (cg_pair 86, pg_mirror 116, dvg_mirror 86 units). SG13G2 estimates 2.15% with both mirrors at the 128-unit cap, and a 40-sample Monte Carlo of the core deck gives 2.03% (``project:miss:mismatch_budget_ihp``). Still planned: ``project:cell:mirror``, ``project:bench:mc``, ``pdbgr_sky130:spec:monte_carlo``, ``pdbgr_ihp:spec:monte_carlo``
    * - DR-4 Start-up releases too early
      - At ss_cold_1v8 a CG offset of the adverse sign holds the core in a low-current state once an early start-up lets go, and a detector biased from PG never releases PD while VDDD is absent
      - Start-up pulls until the IREF copy passes about 80% of nominal, with hysteresis, and the VDDD-valid detector and the PD default take no bias from PG
      - The startup_mismatch row (startup.iref_ratio over 40 samples at ss_cold_1v8), the startup bench cases with VDDD at zero and VDDD 1 ms late
-     - Row written in both configurations. The 40-sample Monte Carlo of the core deck, which has no start-up circuit, finds the low-current state at tt and 27 C in 5 SKY130 samples and 3 SG13G2 samples (``project:miss:core_sky130_low_current``, ``project:miss:core_ihp_low_current``). Planned (``pdbgr_sky130:spec:startup_mismatch``, ``pdbgr_ihp:spec:startup_mismatch``, ``project:cell:startup``, ``project:cell:level_shifters``, ``project:bench:startup``)
+     - Row written in both configurations. The 40-sample Monte Carlo of the core deck, which has no start-up circuit, finds the low-current state at tt and 27 C in 4 SKY130 samples and 4 SG13G2 samples (``project:miss:core_sky130_low_current``, ``project:miss:core_ihp_low_current``). Planned (``pdbgr_sky130:spec:startup_mismatch``, ``pdbgr_ihp:spec:startup_mismatch``, ``project:cell:startup``, ``project:cell:level_shifters``, ``project:bench:startup``)
    * - DR-5 Decoder leakage over budget
      - 50 cells with port buffers leak 0.3 to 0.7 uA at ff_hot_1v8, and the 10 nA powerdown_current row cannot be met with VDDD on
      - About 20 cells without port buffers, repair buffers or decap fill, leakage budgeted per corner from the Liberty files (SKY130) or an .op (SG13G2), powerdown_current listed as unmet
@@ -130,7 +133,12 @@ Findings
      - The change of the CG loop (folded-cascode amplifier with its output at PG, no pMOS cascodes on its top mirror, every bias from PG, PG compensated to VDD only, the CG cascodes on a follower of the tail's drain with a 4 pF MIM on its output) was given to one reviewer with only the specification and the change, who ran the loop, trim and start-up benches and operating points at the worst corners (12 runs). (1) SKY130, ss_cold_1v8, 100 us ramp: the core does not start; VDD - PG is 34 mV at 500 us and sn ends at 0.18 V, too low for the 20 um pull; from the forced zero-current point VDD - PG is 4.6 mV. (2) The same at ss, -40 C, 3.6 V: the forced start ends at VREFD 1408 mV. (3) At ss, -40 C, 3.6 V the running point holds sn at 0.88 V and the pull sinks 3.1 nA from PG, so the amplifier sits 3.1 mV off balance, code 0 reads +5.9%, and the loop bench finds no crossover. (4) SG13G2, ff, 125 C, 3.6 V: CG DC gain 62.4 dB, the folding sinks in triode (fa 0.205 V, nbc 0.525 V). (5) SG13G2, ss, -40 C, 3.6 V: CG margin 50.4 degrees at code 0 and a step settling in 123 us. (6) SKY130, ff, 125 C, 3.6 V, code 0: DVG DC gain 64.2 dB, the output device at VDS 0.19 V with gm/gds 48.5. (7) SG13G2 ss_cold_1v8, 1 us ramp: the start-up run stops with "Timestep too small" at Q1. No fault: trim at ss_cold_1v8 on both kits, the loops at SKY130 ff 3.6 V and SG13G2 ff and ss 3.6 V, every device in saturation at SKY130 ff 125 C and ss -40 C, and cb during the ramps (at most 0.12 V at 1.8 V and 1.05 V at 3.6 V)
      - (4) The nMOS cascode with about 3.1 V across it at 125 C leaks an impact-ionisation current to its bulk in proportion to its own current, so the SG13G2 folded branch runs at 0.05 of IREF (sinks at 0.1125 of IREF per column) and nbc comes from a longer diode. (6) The DVG output device is two copies of the mirror's device at its full length, and the DVG compensation is 8 pF with 20 zero-resistor units to keep its margin. (5) was rerun on the changed netlist. (1) to (3) and (7) belong to the start-up, which is the next piece of work
      - (4) and (6): tests/test_loop.py::test_dc_gain_at_ff_125c_3v6 (71.4 and 67.3 dB on SKY130, 73.6 and 70.1 dB on SG13G2, code 0). (5): the loop bench at ``--at vdd=3.6`` (netlist guide, Loop bench). (1) to (3) and (7): the startup study (``python -m pdbgr.startup``) and the loop bench at SKY130 ss, -40 C, 3.6 V
-     - (4) to (6) fixed: SG13G2 77.8 degrees and 76.8 us at ss, -40 C, 3.6 V. (1) to (3) and (7) open (``project:cell:startup``, the startup rows of both kits, ``project:miss:pull_on_sky130_tt``)
+     - (4) to (6) fixed: SG13G2 77.8 degrees and 76.8 us at ss, -40 C, 3.6 V. (1) to (3) and (7) open (``project:cell:startup``, the startup rows of both kits, ``project:miss:pull_on_sky130_tt``). The review of DR-13 (one reviewer, the specification and the change only) found the state of (3) behind three more misses at SKY130 ss, -40 C, 3.6 V: a change from code 0 to code 7 that never settles (row code_change_3v6), drift of the 100 mV code at 5.90% (``project:miss:drift_sky130_ss_3v6``), and line regulation of 6.13 mV/V at code 7 (``pdbgr_sky130:spec:line_regulation``)
+   * - DR-13 A code change joined parked M1 gates to VOUT1
+     - SKY130 ss_cold_1v8, codes 7 to 3 and 0 to 1 never settled
+     - Both M1 elements on at every code
+     - codechange bench, row code_change
+     - Fixed; review found no new fault (DR-12)
 
 Faults
 ------
@@ -222,7 +230,7 @@ The "Loop and start-up review" of the design review found the CG loop of the fir
      - The loop's speed with 4 x 117 + 58 + 6 fingers of 5 x 5 um on PG
      - PG capacitance sized for the margin, gates and MIM together; the DVG load in the PG mirror's unit; small bias copies
      - The loop bench at the three corners, the mismatch budget
-     - The PG mirror stays at 5 x 5 um fingers (116 on SKY130, 128 on SG13G2), whose gates form most of PG's capacitance, with 2 pF of MIM. The loop bench meets 55 degrees at every corner (least 63.6 degrees, SKY130 ss_cold_1v8)
+     - The PG mirror stays at 5 x 5 um fingers (116 on SKY130, 128 on SG13G2), whose gates form most of PG's capacitance, with 2 pF of MIM. The loop bench meets 55 degrees at every corner (least 61.5 degrees, SKY130 ss_cold_1v8)
    * - LR-3 Unequal tap poles leave a slow doublet in the CG loop
      - A shelf in the loop gain of the first netlist and a 1% tail of 250 to 330 us after a small step
      - With PG dominant the slower VOUT1 pole gives phase lead; the taps are not matched (LR-11)
@@ -237,7 +245,7 @@ The "Loop and start-up review" of the design review found the CG loop of the fir
      - A replica capacitor on tb cost 15 to 20 degrees at ss, -40 C; the DVG load of two short fingers moved VREFD to 98.87 mV at ff, 125 C, 3.6 V; 64 to 65 dB at ff, 125 C
      - Taps not matched and kept small, the DVG load a ratioed copy in the PG mirror's unit, the amplifier's DC gain raised
      - The loop bench with both tap capacitances per code, tests/test_loop.py::test_dc_gain_at_ff_125c_3v6
-     - VOUT1 1.5 to 1.8 pF and tb 0.3 to 0.9 pF at codes 0 and 7; CG DC gain at ff, 125 C, 3.6 V 71.4 dB (SKY130) and 73.6 dB (SG13G2)
+     - VOUT1 1.5 to 1.9 pF and tb 0.3 to 0.9 pF at codes 0 and 7; CG DC gain at ff, 125 C, 3.6 V 71.4 dB (SKY130) and 73.6 dB (SG13G2)
    * - LR-13 The loop is slow at ff, 125 C, and the cascode gates kick VOUT1
      - Crossover 2.0 kHz at ff, 125 C, a start not settled after 400 us, and IREF at 4.2 times at ss, -40 C, 3.6 V from the cascode gates at VOUT1
      - The CG cascodes on a follower of the tail's drain, with a MIM capacitor on its output; the step settling held at ff, 125 C

@@ -21,6 +21,9 @@ TRIM_STEPS = 40
 # time and carry each solution into the next point's nodesets
 CARRIED = {"sky130": True, "ihp": False}
 CARRY_STEP_C = 2.5
+# the code-change deck on SG13G2: at ff and 1.8 V the guess at 77 C lands off the running branch,
+# while the guess at 125 C holds, so a corner above the start temperature is solved there first
+HOT_START = {"sky130": False, "ihp": True}
 STRING_NODE = re.compile(r"x0\.t[12]$|\.r(1a[ab]|1b[ab]|2|3|zcg|zdvg)_\d+$")
 # a point outside these is off the running branch, and its run stops
 OUTPUT_RANGE = (0.05, 1.0)
@@ -43,7 +46,7 @@ NORMAL_TOLERANCE = 0.05
 PD_RELEASE_US = 2.0
 # code changes from the running state of the old code: each case's old and new code, when the
 # lines switch, their edge and series resistance, the run's length and output step
-CODE_CHANGES = ((7, 3), (0, 1))
+CODE_CHANGES = ((7, 3), (0, 1), (0, 7))
 CHANGE_AT_US = 50.0
 CHANGE_EDGE_NS = 10.0
 SELECT_OHM = 1000.0
@@ -139,9 +142,11 @@ def advance(pairs, sources=None):
     return [*carry(pairs, sources), "destroy $last"]
 
 
-def walk(pairs, start, low_mv, high_mv):
-    """From the start temperature to the corner's in steps, each point from the last one."""
-    return ["let corner = $temp", f"let t = {start:g}", *point(low_mv, high_mv), *advance(pairs),
+def walk(pairs, start, low_mv, high_mv, hot_start=False):
+    """From the start temperature to the corner's in steps, each point from the last one; with
+    hot_start, a corner above the start temperature is solved at its own temperature first."""
+    first = ["if corner > t", "let t = corner", "end"] if hot_start else []
+    return ["let corner = $temp", f"let t = {start:g}", *first, *point(low_mv, high_mv), *advance(pairs),
             "while abs(corner - t) > 0.001",
             f"if corner > t", f"let t = t + {CARRY_STEP_C:g}", "if t > corner", "let t = corner", "end",
             "else", f"let t = t - {CARRY_STEP_C:g}", "if t < corner", "let t = corner", "end", "end",
@@ -384,7 +389,7 @@ def code_change(table):
     for old, new in CODE_CHANGES:
         lines.append(f"* code {old} to code {new}: the new code's value at the corner's temperature")
         if previous is None:
-            lines += set_code(table, new) + walk(pairs, start, low, high)
+            lines += set_code(table, new) + walk(pairs, start, low, high, HOT_START[kit])
         else:
             # from the last case's old code, solved again so that its gates can be carried
             lines += set_code(table, previous) + ["let t = corner", *point(low, high)]

@@ -87,7 +87,7 @@ def bjt_deck(kit_name, current, tc1, tc2):
 
 def mos_currents(kit_name):
     goal = targets(kit_name)
-    finger = goal["iref_a"] / 2 / goal["m1_elements"]
+    finger = goal["iref_a"] / 2 / goal["m1_units"]
     mirror = goal["iref_a"] / 2 / 16
     return {"pa": finger, "pb": finger / 2, "na": mirror, "nb": mirror / 2}
 

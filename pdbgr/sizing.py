@@ -213,7 +213,9 @@ def choose_pair(ratio, m1_sums, m2_sums):
 
 
 def code_rows(fixed, m1_elements, m2_elements):
-    m1_sums, m2_sums = subset_sums(m1_elements), subset_sums(m2_elements)
+    """Every code's K2, R3 and switch map, with every M1 element on."""
+    m1_sums = {sum(m1_elements): list(range(len(m1_elements)))}
+    m2_sums = subset_sums(m2_elements)
     rows = []
     for code in range(CODES):
         goal_mv = target_mv(code)
@@ -239,19 +241,15 @@ def code_rows(fixed, m1_elements, m2_elements):
 
 
 def elements(kit_name, fixed):
-    """M1 split in two elements, the split that leaves the smallest worst rounding error."""
+    """M1 in two elements as equal as its units allow, both on at every code: an M1 element that a
+    code change joins to VOUT1 brings its gate charge from its own source onto the CG amplifier's
+    input, and at -40 C the CG loop does not recover from that step."""
     goal = targets(kit_name)
-    total, m2 = goal["m1_elements"], goal["m2_elements"]
+    total, m2 = goal["m1_units"], goal["m2_elements"]
     if total + sum(m2) > goal["pair_units_max"]:
         raise SizingError(f"{kit_name}: the pair holds {total + sum(m2)} units, over {goal['pair_units_max']}")
-    best = None
-    for small in range(total // 4, total // 2 + 1):
-        split = [small, total - small]
-        rows = code_rows(fixed, split, m2)
-        worst = max(abs(entry["rounding_error_pct"]) for entry in rows)
-        if best is None or worst < best[0] - 1e-9:
-            best = (worst, split, rows)
-    return best[1], m2, best[2]
+    m1 = [total // 2, total - total // 2]
+    return m1, m2, code_rows(fixed, m1, m2)
 
 
 # mismatch budget at the 100 mV code

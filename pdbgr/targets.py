@@ -6,7 +6,6 @@ COMMON = {
     "iref_a": 100e-9,
     "bjt_ratio": 8,
     "r1b_share": 0.43,
-    "m1_elements": 64,
     "m2_elements": [1, 2, 4, 8, 16, 32, 64, 64],
     "pair_units_max": 256,
     "unit_ohm_min": 20e3,
@@ -30,10 +29,12 @@ AMPLIFIER = {
             "cascode": 8, "cascode_length": 20.0, "nbc_diode": (1.0, 20.0, 8), "follower": (5.0, 5.0, 1)},
 }
 
-# Q1 current: the PTAT share of IREF sets the K2/K1 range of the codes
+# Q1 current: the PTAT share of IREF sets the K2/K1 range of the codes. M1 units: K1, the same at
+# every code, the count nearest 64 that keeps the pair within its 256 units and the worst rounding
+# error over the codes under 0.4% (SKY130 65 gives 0.38%, 64 gives 0.69%; SG13G2 64 gives 0.22%)
 KITS = {
-    "sky130": {"iq1_a": 38e-9, "bjt_devices_per_unit": 1, "cg_amplifier": AMPLIFIER["sky130"]},
-    "ihp": {"iq1_a": 33e-9, "bjt_devices_per_unit": 1, "cg_amplifier": AMPLIFIER["ihp"]},
+    "sky130": {"iq1_a": 38e-9, "bjt_devices_per_unit": 1, "m1_units": 65, "cg_amplifier": AMPLIFIER["sky130"]},
+    "ihp": {"iq1_a": 33e-9, "bjt_devices_per_unit": 1, "m1_units": 64, "cg_amplifier": AMPLIFIER["ihp"]},
 }
 
 

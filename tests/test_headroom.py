@@ -1,5 +1,6 @@
 """Headroom and VOUT1 leakage report"""
 
+import copy
 import math
 import os
 import stat
@@ -130,10 +131,14 @@ def test_leakage_to_vrefd_by_hand():
 
 
 def test_leakage_direction_from_the_ends(tmp_path):
-    plan = built("sky130", tmp_path)
+    """Code 0 with M1 element 0 parked, which no committed code does, so that a switch outside VOUT1 is read."""
+    table, text = design("sky130")
+    table = copy.deepcopy(table)
+    row(table, 0).update(m1_on=[1], s1="10")
+    path = tmp_path / "pdbgr_core_sky130.spice"
+    path.write_text(text)
+    plan = headroom.plan("sky130", table, text, path)
     condition = headroom.Condition("ff", 125.0, 3.6, 0)
-    on = row(plan.table, 0)["m1_on"]
-    assert on == [1]
     figures = running_figures(plan, condition)
     figures.update({"n_sm1": 0.68, "n_m1g0": 0.68, "n_m1g1": 0.25, "i_m1pass0": 3e-15, "i_m1park1": 2e-15,
                     "i_pdVOUT1": 1.5e-12})

@@ -10,6 +10,7 @@ from conftest import ROOT
 from pdbgr import sizing
 from pdbgr.characterise import BOLTZMANN_OVER_Q, KELVIN
 from pdbgr.spice import SimulationError
+from pdbgr.targets import targets
 
 KITS = ["sky130", "ihp"]
 
@@ -147,6 +148,41 @@ def test_switch_map_adds_up(kit):
         from_m2 = fixed["r3_taps_from_m2_source"][entry["code"]]
         effective = (fixed["r3_string_units"] - from_m2) - from_m2
         assert effective * fixed["unit_ohm"] == pytest.approx(entry["r3_ohm"], rel=1e-5)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_every_code_keeps_every_m1_element_on(kit):
+    """A code change must never join an M1 element to VOUT1, so K1 is the whole of M1 at every code."""
+    data = table(kit)
+    elements = data["fixed"]["m1_elements"]
+    assert len(elements) == 2 and abs(elements[0] - elements[1]) <= 1
+    for entry in data["codes"]:
+        assert entry["s1"] == "1" * len(elements)
+        assert entry["k1"] == sum(elements) == targets(kit)["m1_units"]
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_m1_units_are_the_nearest_to_64_under_the_rounding_bound(kit):
+    """The target is the count nearest 64 within the pair's units whose worst rounding stays under 0.4%."""
+    data = table(kit)
+    fixed, goal = data["fixed"], targets(kit)
+    room = goal["pair_units_max"] - sum(fixed["m2_elements"])
+    worst = {}
+    for units in sorted(range(48, room + 1), key=lambda count: (abs(count - 64), count)):
+        rows = sizing.code_rows(fixed, [units // 2, units - units // 2], fixed["m2_elements"])
+        worst[units] = max(abs(entry["rounding_error_pct"]) for entry in rows)
+        if worst[units] < 0.4:
+            break
+    print(f"sizing: {kit} worst rounding by M1 units: " + ", ".join(f"{key} {value:.2f}%" for key, value in worst.items()))
+    assert units == goal["m1_units"]
+
+
+def test_code_rows_never_turn_an_m1_element_off():
+    fixed = table("sky130")["fixed"]
+    for elements in ([20, 44], [44, 20], [32, 33]):
+        rows = sizing.code_rows(fixed, elements, fixed["m2_elements"])
+        assert {entry["s1"] for entry in rows} == {"11"}
+        assert {entry["k1"] for entry in rows} == {sum(elements)}
 
 
 @pytest.mark.parametrize("kit", KITS)

@@ -29,7 +29,7 @@ The CG amplifier is a folded cascode with its output at PG. The input pair (Xapa
 
 ### Differential voltage generator
 
-Every element of M1 and M2 is one device of its fingers, with its bulk on its own device's source (DR-1). Each element has exactly one pair of switches: an nMOS pass switch from the gate line (VOUT1 or VOUT2) to the element's gates and a pMOS parking switch from the element's gates to its own device's source. Both are driven by the element's select line, so a high line joins the element and a low line parks it at VGS = 0 (CR-1). The switches on VOUT1 and the power-down pull on VOUT1 are 1/4 um, the ones on VOUT2 1/1 um (CR-2). The R3 string runs from the M2 source to the M1 source, and each s3 line switches the PG-mirror tail to its tap through a pMOS, which an inverter drives from the line. The nMOS 1:1 mirror and the PG mirror have the sizes of the mismatch budget. The second stage is an nMOS common source on VOUT2, two copies of the DVG mirror's device in parallel, so that at d1 it carries exactly the IREF of its pMOS load, a PG copy in the PG mirror's own unit. It is compensated by 8 pF from VOUT2 to d1 through a zero resistor of 20 units. With the output device at half the mirror's length (an earlier version) its DC gain at ff, 125 C and the 25 mV code, where VOUT2 sits 0.19 V above VSS, was 64.2 dB.
+Every element of M1 and M2 is one device of its fingers, with its bulk on its own device's source (DR-1). Each element has exactly one pair of switches: an nMOS pass switch from the gate line (VOUT1 or VOUT2) to the element's gates and a pMOS parking switch from the element's gates to its own device's source. Both are driven by the element's select line, so a high line joins the element and a low line parks it at VGS = 0 (CR-1). Both M1 elements are on at every code, so only M2 elements and the R3 tap change with the code, and no code change joins gates parked at sm1 to VOUT1 (Code changes). The switches on VOUT1 and the power-down pull on VOUT1 are 1/4 um, the ones on VOUT2 1/1 um (CR-2). The R3 string runs from the M2 source to the M1 source, and each s3 line switches the PG-mirror tail to its tap through a pMOS, which an inverter drives from the line. The nMOS 1:1 mirror and the PG mirror have the sizes of the mismatch budget. The second stage is an nMOS common source on VOUT2, two copies of the DVG mirror's device in parallel, so that at d1 it carries exactly the IREF of its pMOS load, a PG copy in the PG mirror's own unit. It is compensated by 8 pF from VOUT2 to d1 through a zero resistor of 20 units. With the output device at half the mirror's length (an earlier version) its DC gain at ff, 125 C and the 25 mV code, where VOUT2 sits 0.19 V above VSS, was 64.2 dB.
 
 ### Departures from the plan
 
@@ -39,6 +39,7 @@ The netlist departs from the plan's circuit in these points:
 - The CG cascodes' gate bias comes from an added stage, the follower Xacf with its sink, and a 4 pF MIM capacitor on its output cb. Tied to VOUT1, the cascode gates coupled the branch drains' rise during start into that tap (LR-13).
 - SG13G2 runs its folded branch at 0.05 of IREF, SKY130 at 0.124.
 - The DVG output device is two copies of the DVG mirror's device, and its compensation is 8 pF with a zero resistor of 20 units.
+- K1 is the whole of M1 at every code (65 units on SKY130, 64 on SG13G2), where the plan lets the sizing pick K1 and K2 per code. The M1 elements keep their switches, and s1 is high at every code. An M1 element that a code change joined to VOUT1 brought its parked gate charge onto the CG amplifier's input, and at ss, -40 C the core did not recover.
 
 ### Start-up and power-down
 
@@ -61,21 +62,21 @@ Made by `signoff sim signoff/pdbgr_KIT.toml trim --schematic --corner CORNER --o
 
 | Code | SKY130 tt (mV) | SKY130 ss_cold_1v8 (mV) | SKY130 ff_hot_1v8 (mV) | SG13G2 tt (mV) | SG13G2 ss_cold_1v8 (mV) | Eq. 12, SKY130 (mV) |
 |---|---|---|---|---|---|---|
-| 0 | 25.182 | 25.206 | 25.067 | 24.996 | 24.875 | 24.99 |
-| 1 | 50.412 | 50.449 | 50.127 | 50.011 | 49.788 | 49.98 |
-| 2 | 75.184 | 75.251 | 74.675 | 75.081 | 74.749 | 74.97 |
-| 3 | 100.29 | 100.35 | 99.608 | 100.23 | 99.756 | 99.96 |
-| 4 | 125.22 | 125.31 | 124.33 | 125.20 | 124.64 | 124.95 |
-| 5 | 150.38 | 150.44 | 149.31 | 150.14 | 149.47 | 149.94 |
-| 6 | 175.23 | 175.30 | 173.95 | 175.09 | 174.33 | 174.93 |
-| 7 | 200.67 | 200.67 | 199.26 | 200.24 | 199.36 | 199.92 |
-| trim.error_pct | 0.82 | 0.90 | 0.60 | 0.23 | 0.50 | |
-| trim.min_step_mv | 24.77 | 24.80 | 24.55 | 24.94 | 24.83 | |
+| 0 | 25.186 | 25.178 | 25.105 | 24.996 | 24.875 | 24.99 |
+| 1 | 50.375 | 50.364 | 50.142 | 50.011 | 49.788 | 49.98 |
+| 2 | 75.492 | 75.492 | 75.081 | 74.974 | 74.662 | 74.97 |
+| 3 | 100.48 | 100.51 | 99.863 | 100.23 | 99.756 | 99.96 |
+| 4 | 125.32 | 125.39 | 124.45 | 124.94 | 124.43 | 124.95 |
+| 5 | 150.35 | 150.39 | 149.31 | 150.14 | 149.47 | 149.94 |
+| 6 | 175.14 | 175.21 | 173.84 | 175.09 | 174.33 | 174.93 |
+| 7 | 200.29 | 200.31 | 198.85 | 200.29 | 199.38 | 199.92 |
+| trim.error_pct | 0.75 | 0.73 | 0.66 | 0.23 | 0.50 | |
+| trim.min_step_mv | 24.79 | 24.82 | 24.53 | 24.71 | 24.67 | |
 | trim.error_pct of the netlist with the two-stage amplifier | 0.80 | 0.47 | 0.46 | 0.13 | no figure | |
 
-SKY130 meets code_accuracy (5%) and code_steps at all three corners on the schematic, and SG13G2 at tt and ss_cold_1v8. At ff_hot_1v8 the SG13G2 trim deck finds no operating point at its 77 C start (ngspice: "Transient op failed, timestep too small"), so that corner gives no trim figures and stands in signoff/pending. tests/test_benches.py runs the tt decks and holds every code within 2% of Eq. 12, and it checks code 3 of SKY130 against a plain .op with that code's own full-node guess, which agrees within 0.01 mV. The same check caught the 0.3 mV error of the default reltol.
+SKY130 meets code_accuracy (5%) and code_steps at all three corners on the schematic, and SG13G2 at tt and ss_cold_1v8. At ff_hot_1v8 the SG13G2 trim deck leaves the running branch on its sweep from the 77 C start, so that corner gives no trim figures and stands in signoff/pending. tests/test_benches.py runs the tt decks and holds every code within 2% of Eq. 12, and it checks code 3 of SKY130 against a plain .op with that code's own full-node guess, which agrees within 0.01 mV. The same check caught the 0.3 mV error of the default reltol.
 
-The figures are worse than those of the netlist with the two-stage amplifier at SKY130 ss_cold_1v8 and ff_hot_1v8 and at SG13G2 tt, although that netlist was the less accurate one. Its amplifier had an offset that rose with temperature (0.36 mV at tt, 125 C on SKY130), and its tail's ratio to the branches moved by 0.38% over temperature, because the cascode gates at VOUT1 left the PG mirror drains below the tail's drain. Both moved VREFD with temperature and code, and they happened to cancel part of Eq. 12's own error and of the hot-end change. With the folded cascode the amplifier's nominal offset is 0.04 to 0.06 mV at every corner, and the tail follows the branches within 0.4%, so Eq. 12's own error and the hot-end rise are what remains. An operating point of SKY130 at tt, taken apart per code (M1 and M2 currents, their VSG and the R3 drop), puts the error in the pair: its ΔVGS runs 0.44 mV (codes 1 and 3) to 0.62 mV (code 6) above η UT ln(K2 / K1), an effective η 1.6 to 4% above the characterised one at the pair's own current density, while the R3 drop lies within 0.3% of the table's and the two halves of the pair carry equal currents within 0.02%. This is +0.9% at code 1 (50 mV), the worst code at tt and ss_cold_1v8. A diode-connected unit pMOS at tt gives a local η of 1.905 between 1.3 and 1.6 nA, the per-finger currents of code 1's M2 and M1, against 1.867 between 0.39 and 0.78 nA, where the characterisation measures it, which accounts for about half of the code-1 excess. They are listed in signoff/pending and belong to the turnover temperature and the leakage balance of the drift work that follows.
+The figures at SKY130 ss_cold_1v8 and ff_hot_1v8 and at SG13G2 tt are worse than those of the netlist with the two-stage amplifier, although that netlist was the less accurate one. Its amplifier had an offset that rose with temperature (0.36 mV at tt, 125 C on SKY130), and its tail's ratio to the branches moved by 0.38% over temperature, because the cascode gates at VOUT1 left the PG mirror drains below the tail's drain. Both moved VREFD with temperature and code, and they happened to cancel part of Eq. 12's own error and of the hot-end change. With the folded cascode the amplifier's nominal offset is 0.04 to 0.06 mV at every corner, and the tail follows the branches within 0.4%, so Eq. 12's own error and the hot-end rise are what remains. Each SKY130 code reads the Eq. 10 value of its whole units (the rounding of the sizing guide, -0.11 to +0.38%) plus +0.15 to +0.38% at tt and +0.16 to +0.35% at ss_cold_1v8, falling from code 0 to code 7, and +0.06 to -0.57% at ff_hot_1v8. With K1 chosen per code, an operating-point study put most of that residual on the pair, whose ΔVGS ran above η UT ln(K2 / K1) at 1.3 to 1.6 nA a finger, where a diode-connected unit pMOS gives a local η of 1.905 against 1.867 at the characterisation's current. With K1 fixed the pair runs at 0.31 to 0.77 nA a finger, close to the characterisation's 0.38 to 0.77 nA, and the residual has not been taken apart again. The figures are listed in signoff/pending and belong to the turnover temperature and the leakage balance of the drift work that follows.
 
 ### Drift of the 100 mV code
 
@@ -83,10 +84,10 @@ Made by `signoff sim signoff/pdbgr_KIT.toml drift --schematic --corner CORNER --
 
 | Kit | Corner | Start (mV) | -40 C (mV) | 125 C (mV) | drift.error_pct | drift.box_ppm | drift.error_pct with the two-stage amplifier |
 |---|---|---|---|---|---|---|---|
-| SKY130 | tt | 100.29 at 25 C | 100.28 | 99.72 | 0.32 | 36.5 | 0.34 |
-| SKY130 | ss_cold_1v8 | 100.34 at 25 C | 100.35 | 99.72 | 0.38 | 40.1 | 0.28 |
-| SKY130 | ff_hot_1v8 | 100.11 at 25 C | 100.02 | 99.61 | 0.39 | 30.7 | 0.35 |
-| SG13G2 | tt | 101.11 at 77 C | 100.80 | 103.83 | 3.84 | 265 | 2.75 |
+| SKY130 | tt | 100.49 at 25 C | 100.44 | 99.98 | 0.50 | 31.9 | 0.34 |
+| SKY130 | ss_cold_1v8 | 100.54 at 25 C | 100.51 | 99.99 | 0.57 | 35.3 | 0.28 |
+| SKY130 | ff_hot_1v8 | 100.30 at 25 C | 100.17 | 99.86 | 0.30 | 26.5 | 0.35 |
+| SG13G2 | tt | 101.11 at 77 C | 100.80 | 103.84 | 3.84 | 265 | 2.75 |
 | SG13G2 | ss_cold_1v8 | 101.56 at 77 C | 99.72 | 104.33 | 4.33 | 279 | 3.60 |
 | SG13G2 | ff_hot_1v8 | the sweep leaves the running branch | | | | | no figure |
 
@@ -94,20 +95,24 @@ SKY130 meets drift_100mv (2%) at all three corners on the schematic. SG13G2 miss
 
 ### Code changes
 
-The code is a live input, so benches/codechange_sky130.sp and benches/codechange_ihp.sp change it while the block runs. Each deck finds the new code's operating point at the corner's temperature (as the trim deck does), then the old code's, and runs 800 us from that point with the select lines at VDD level through 1 kOhm, switching together at 50 us with 10 ns edges, and 1 pF on each output. It prints the time from the change until VREFD stays within 1% of the new code's value, for code 7 to 3 and code 0 to 1, and their longest as codechange.settle_us. A run that ends outside that band prints 750 us. The project row code_change holds it to the startup_time row's 200 us. tests/test_codechange.py checks the settling time on an RC step against the hand calculation (20 us times ln 100, 92.1 us), an end just inside and just outside the band, and the longer of two cases in either order.
+The code is a live input, so benches/codechange_sky130.sp and benches/codechange_ihp.sp change it while the block runs. For each case the deck finds the new code's operating point at the corner's temperature (as the trim deck does), then the old code's, and runs 800 us from the old code's point with the select lines at VDD level through 1 kOhm, switching together at 50 us with 10 ns edges, and 1 pF on each output. It prints the time from the change until VREFD stays within 1% of the new code's value for code 7 to 3, code 0 to 1 and code 0 to 7, and the longest as codechange.settle_us. A run that ends outside that band prints 750 us. The project row code_change holds it to the startup_time row's 200 us at the three corners, and code_change_3v6 at ss, -40 C, 3.6 V. tests/test_codechange.py checks the settling time on an RC step against the hand calculation (20 us times ln 100, 92.1 us), an end just inside and just outside the band, and the longest of two cases in either order.
 
-Made by `signoff sim signoff/pdbgr_KIT.toml codechange --schematic --corner CORNER --out /tmp/runs/KIT_codechange_CORNER`:
+Made by `signoff sim signoff/pdbgr_KIT.toml codechange --schematic --corner CORNER --out /tmp/runs/KIT_codechange_CORNER`, with `--at vdd=3.6` and `--corner ff_hot_1v8 --at temp=-40` for the crossings:
 
-| Kit | Corner | 7 to 3 (us) | 0 to 1 (us) | VREFD at 800 us, 7 to 3 | VREFD at 800 us, 0 to 1 |
-|---|---|---|---|---|---|
-| SKY130 | tt | 293.5 | 281 | 100.29 mV | 50.41 mV |
-| SKY130 | ss_cold_1v8 | not settled | not settled | 210.81 mV (100.35 mV expected) | 112.10 mV (50.45 mV expected) |
-| SKY130 | ff_hot_1v8 | 189 | 192 | 99.63 mV | 50.14 mV |
-| SG13G2 | tt | 99 | 87.5 | 100.23 mV | 50.01 mV |
-| SG13G2 | ss_cold_1v8 | 171.5 | 152 | 99.72 mV | 49.77 mV |
-| SG13G2 | ff_hot_1v8 | no operating point at the 77 C start, as in the trim deck | | | |
+| Kit | Corner | 7 to 3 (us) | 0 to 1 (us) | 0 to 7 (us) | Code 3 (mV) | Code 7 (mV) |
+|---|---|---|---|---|---|---|
+| SKY130 | tt | 65.5 | 73 | 178 | 100.49 | 200.29 |
+| SKY130 | ss_cold_1v8 | 94.5 | 102 | 184.5 | 100.51 | 200.31 |
+| SKY130 | ff_hot_1v8 | 75 | 88 | 99 | 99.86 | 198.85 |
+| SKY130 | ss, -40 C, 3.6 V | 92 | 119.5 | not settled | 105.89 | 211.34 |
+| SKY130 | ff, -40 C, 1.8 V | 52.5 | 59 | 131.5 | 100.17 | 199.65 |
+| SG13G2 | tt | 82.5 | 87.5 | 160 | 100.23 | 200.29 |
+| SG13G2 | ss_cold_1v8 | 145 | 152 | 122 | 99.72 | 199.31 |
+| SG13G2 | ff_hot_1v8 | 59 | 63.5 | 84 | 103.79 | 205.25 |
+| SG13G2 | ss, -40 C, 3.6 V | 145 | 151.5 | 110.5 | 99.74 | 199.35 |
+| SG13G2 | ff, -40 C, 1.8 V | no operating point at the 77 C start | | | | |
 
-A code change that turns on an M1 element fails at -40 C on SKY130. Codes 0 and 7 run M1 element 1 alone and code 1 element 0 alone, so a change from code 0 or 7 to any of codes 1 to 6 joins element 0, whose gates sit at its own source sm1 (about 1.34 V at ss_cold_1v8), to VOUT1 (about 0.32 V). Its gate charge lands on VOUT1, the CG loop does not recover, and the core cycles between the low-current state and the start-up's pull. At tt the same changes settle, but over the 200 us row. The row is listed in signoff/pending.
+Each change that settles ends on the new code's operating point within 0.01 mV. Because both M1 elements are on at every code (Differential voltage generator), a change moves only M2 elements, whose gates VOUT2 drives from the DVG's second stage, and the R3 tap. At SKY130 ss, -40 C, 3.6 V the change from code 0 to code 7 does not settle: VREFD swings until the run ends, at 334.79 mV against 211.34 mV. The start-up's pull sits partly on in the running state there (Loop bench), and a copy of cells/sky130/pdbgr_core.spice with the gate of Xspull on VSS, run through the same deck with the change from code 0 to code 7 alone, settles to 200.55 mV in 184 us. That row is listed in signoff/pending with the start-up. The SG13G2 deck solves ff_hot_1v8 at 125 C first, because its guess at 77 C lands off the running branch with fast devices at 1.8 V, the failure that leaves the SG13G2 trim and drift decks without figures there.
 
 ## Loop bench
 
@@ -120,16 +125,16 @@ Made by `signoff sim signoff/pdbgr_KIT.toml loop --schematic --corner CORNER --o
 | Kit | Corner | PM CG (deg) | Crossover CG (kHz) | DC gain CG (dB) | PM DVG (deg) | Crossover DVG (kHz) | DC gain DVG (dB) | settle_us |
 |---|---|---|---|---|---|---|---|---|
 | target | | at least 55 | | at least 66 | at least 55 | | at least 66 | at most 100 |
-| SKY130 | tt | 74.7 | 4.88 | 77.1 | 71.4 | 6.87 | 84.0 | 64.0 |
-| SKY130 | ss_cold_1v8 | 63.6 | 7.29 | 79.4 | 80.5 | 6.13 | 87.5 | 57.8 |
-| SKY130 | ff_hot_1v8 | 88.7 | 2.64 | 72.9 | 64.9 | 7.58 | 67.7 | 89.2 |
-| SKY130 | ff, 125 C, 3.6 V | 88.7 | 2.67 | 71.8 | 64.9 | 7.59 | 67.9 | 88.7 |
-| SKY130 | ss, -40 C, 3.6 V | no figure: the loop gain is -19.7 dB at 1 mHz | | | | | | |
-| SG13G2 | tt | 83.5 | 5.51 | 90.2 | 79.6 | 7.30 | 114.0 | 63.8 |
-| SG13G2 | ss_cold_1v8 | 77.8 | 7.36 | 113.1 | 90.0 | 5.34 | 114.0 | 76.9 |
-| SG13G2 | ff_hot_1v8 | 89.2 | 3.92 | 85.3 | 62.5 | 10.6 | 76.8 | 51.0 |
-| SG13G2 | ff, 125 C, 3.6 V | 89.6 | 3.83 | 73.6 | 62.9 | 10.6 | 70.1 | 52.5 |
-| SG13G2 | ss, -40 C, 3.6 V | 77.8 | 7.42 | 91.5 | 90.0 | 5.35 | 112.8 | 76.8 |
+| SKY130 | tt | 73.3 | 4.85 | 77.1 | 70.7 | 6.82 | 84.0 | 64.0 |
+| SKY130 | ss_cold_1v8 | 61.5 | 7.28 | 79.4 | 80.0 | 6.07 | 87.5 | 57.8 |
+| SKY130 | ff_hot_1v8 | 88.3 | 2.62 | 72.9 | 64.5 | 7.49 | 67.7 | 89.2 |
+| SKY130 | ff, 125 C, 3.6 V | 88.3 | 2.65 | 71.8 | 64.5 | 7.50 | 67.9 | 88.2 |
+| SKY130 | ss, -40 C, 3.6 V | no figure: the loop gain is -19.6 dB at 1 mHz | | | | | | |
+| SG13G2 | tt | 83.5 | 5.48 | 90.2 | 79.2 | 7.21 | 114.0 | 63.8 |
+| SG13G2 | ss_cold_1v8 | 77.8 | 7.36 | 113.1 | 89.4 | 5.28 | 114.0 | 76.9 |
+| SG13G2 | ff_hot_1v8 | 89.2 | 3.90 | 85.3 | 62.1 | 10.5 | 76.8 | 51.0 |
+| SG13G2 | ff, 125 C, 3.6 V | 89.6 | 3.81 | 73.6 | 62.4 | 10.5 | 70.1 | 52.5 |
+| SG13G2 | ss, -40 C, 3.6 V | 77.8 | 7.42 | 91.5 | 89.3 | 5.28 | 112.8 | 76.8 |
 
 Every target is met at the three corners on both kits, and the specification's 45 degrees with margin. The CG crossover falls from ss_cold_1v8 to ff_hot_1v8 by a factor of 2.8 on SKY130 and 1.9 on SG13G2, and the step still settles within 90 us at ff_hot_1v8. At SKY130 ss, -40 C, 3.6 V the bench stops, because the start-up's pull stays partly on in the running state (3.1 nA into PG, design review DR-12), so that loop has no gain left. That case belongs to the start-up work.
 
@@ -137,14 +142,14 @@ The taps are not matched and carry no added capacitance (loop review LR-11). At 
 
 | Kit | Corner | VOUT1, code 0 (pF) | tb, code 0 (pF) | VOUT1, code 7 (pF) | tb, code 7 (pF) |
 |---|---|---|---|---|---|
-| SKY130 | tt | 1.79 | 0.92 | 1.76 | 0.91 |
-| SKY130 | ss_cold_1v8 | 1.77 | 0.92 | 1.74 | 0.91 |
-| SKY130 | ff_hot_1v8 | 1.83 | 0.93 | 1.80 | 0.93 |
-| SG13G2 | tt | 1.60 | 0.33 | 1.53 | 0.33 |
-| SG13G2 | ss_cold_1v8 | 1.53 | 0.32 | 1.47 | 0.32 |
-| SG13G2 | ff_hot_1v8 | 1.71 | 0.35 | 1.64 | 0.34 |
+| SKY130 | tt | 1.88 | 0.93 | 1.83 | 0.93 |
+| SKY130 | ss_cold_1v8 | 1.87 | 0.94 | 1.82 | 0.93 |
+| SKY130 | ff_hot_1v8 | 1.91 | 0.95 | 1.87 | 0.94 |
+| SG13G2 | tt | 1.60 | 0.33 | 1.56 | 0.33 |
+| SG13G2 | ss_cold_1v8 | 1.53 | 0.32 | 1.49 | 0.32 |
+| SG13G2 | ff_hot_1v8 | 1.71 | 0.35 | 1.68 | 0.35 |
 
-VOUT1 holds the 1 pF load, the M1 gates that the code joins and the input device, and tb the input device alone; the SKY130 input device has 86 units against 10 on SG13G2.
+VOUT1 holds the 1 pF load, the gates of both M1 elements and the input device, and tb the input device alone; the SKY130 input device has 86 units against 10 on SG13G2.
 
 ## CG amplifier offset
 
@@ -165,10 +170,10 @@ design/headroom_sky130.md and design/headroom_ihp.md are generated by `make head
 
 | Kit | Least VDS | Least output to a rail | IDD at tt | Highest IDD | VOUT1 leakage at ff 125 C |
 |---|---|---|---|---|---|
-| SKY130 | 0.18 V (folding sink, ss -40 C, 3.6 V) | 0.19 V (fa and VOUT2) | 552 nA | 706 nA (ss -40 C, 3.6 V) | -1.5 pA, 6 uV of VREFD against 2 mV |
+| SKY130 | 0.18 V (folding sink, ss -40 C, 3.6 V) | 0.19 V (fa and VOUT2) | 552 nA | 704 nA (ss -40 C, 3.6 V) | -1.5 pA, 6 uV of VREFD against 2 mV |
 | SG13G2 | 0.17 V (CG cascode, ff 125 C) | 0.14 V, flagged (d1, ff 125 C, code 7) | 587 nA | 867 nA (ff 125 C, 3.6 V) | -8.3 pA, 28 uV against 2 mV |
 
-Every condition has an operating point on both kits, and every current source keeps more than 0.15 V. The supply current stays within 1.2 uA at every condition and within the 700 nA typical budget at tt. Two items are over the plan's shares, and both belong to the start-up. On SKY130 at ss -40 C, 3.6 V the part of IDD outside the listed branches is 76 to 79 nA against 20 nA, because the start-up's sense node sits partly on. On SG13G2 that part is 77 nA at tt, 91 to 96 nA at ss -40 C and up to 111 nA at ff 125 C, not yet taken apart. The DVG first-stage output d1 sits 0.14 V above VSS at ff 125 C on SG13G2, under the 0.15 V flag, while the loop bench still reads 76.8 dB of DVG gain there. The leakage into VOUT1 comes almost wholly from the power-down pull (1/4 um). Junction leakage is not in the figure, because the netlist has no drawn diffusion areas.
+Every condition has an operating point on both kits, and every current source keeps more than 0.15 V. The supply current stays within 1.2 uA at every condition and within the 700 nA typical budget at tt. Two items are over the plan's shares, and both belong to the start-up. On SKY130 at ss -40 C, 3.6 V the part of IDD outside the listed branches is 75 to 78 nA against 20 nA, because the start-up's sense node sits partly on. On SG13G2 that part is 77 nA at tt, 91 to 96 nA at ss -40 C and up to 111 nA at ff 125 C, not yet taken apart. The DVG first-stage output d1 sits 0.14 V above VSS at ff 125 C on SG13G2, under the 0.15 V flag, while the loop bench still reads 76.8 dB of DVG gain there. The leakage into VOUT1 comes almost wholly from the power-down pull (1/4 um). Junction leakage is not in the figure, because the netlist has no drawn diffusion areas.
 
 ## Start-up
 
@@ -196,25 +201,25 @@ SKY130, `PDBGR_JOBS=3 python -m pdbgr.startup sky130 design/sizing_sky130.json /
 
 | Run | final_mv | settle_us | settle_forced_us | settle_pd_us | iref_forced_ratio | iref_pd_ratio | iref_ratio | iref_peak_ratio |
 |---|---|---|---|---|---|---|---|---|
-| tt_1u | 150 | 500 | 500 | 500 | -1.184e+05 | -5422 | 0 | 0.512 |
-| tt_100u | 159.8 | 500 | 500 | 500 | 13.01 | 0.5959 | 0 | 2.02 |
-| ss_cold_1v8_1u | 72.36 | 500 | 500 | 500 | 0.4082 | 0.448 | 0 | 0.02837 |
-| ss_cold_1v8_100u | 71.87 | 500 | 500 | 500 | 0.4117 | 0.4519 | 0 | 0.001495 |
-| ff_hot_1v8_1u | 21.37 | 500 | 500 | 500 | 1.103e+04 | 1595 | 0 | 0.1482 |
+| tt_1u | 151.9 | 500 | 500 | 500 | -1.2e+05 | -5496 | 0 | 0.5238 |
+| tt_100u | 160.1 | 500 | 500 | 500 | 13 | 0.5956 | 0 | 2.022 |
+| ss_cold_1v8_1u | 73.16 | 500 | 500 | 500 | 0.4082 | 0.4481 | 0 | 0.02847 |
+| ss_cold_1v8_100u | 72.67 | 500 | 500 | 500 | 0.4117 | 0.4519 | 0 | 0.001497 |
+| ff_hot_1v8_1u | failed: Timestep too small at the first time point (the body node of Xacf3) | | | | | | | |
 | ff_hot_1v8_100u | failed: Timestep too small at 0.39 ps (vpd) | | | | | | | |
 
 SG13G2, `PDBGR_JOBS=3 python -m pdbgr.startup ihp design/sizing_ihp.json /tmp/su/ihp --samples 0`:
 
 | Run | final_mv | settle_us | settle_forced_us | settle_pd_us | iref_forced_ratio | iref_pd_ratio | iref_ratio | iref_peak_ratio |
 |---|---|---|---|---|---|---|---|---|
-| tt_1u | 267.5 | 500 | 500 | 500 | 19.32 | 0.9806 | 0 | 6.757 |
-| tt_100u | failed: Timestep too small at 61 us (the replica unit) | | | | | | | |
-| ss_cold_1v8_1u | failed: Timestep too small at 406 us (node sn) | | | | | | | |
-| ss_cold_1v8_100u | failed: Timestep too small | | | | | | | |
-| ff_hot_1v8_1u | 171 | 500 | 500 | 500 | 0.5201 | 0.544 | 0 | 1.831 |
-| ff_hot_1v8_100u | 134.7 | 500 | 500 | 500 | 0.701 | 0.7333 | 0 | 1.334 |
+| tt_1u | 264.9 | 500 | 500 | 500 | 19.43 | 0.9861 | 0 | 6.767 |
+| tt_100u | 99.56 | 500 | 500 | 395 | 19.75 | 1.003 | 0 | 16.28 |
+| ss_cold_1v8_1u | failed: Timestep too small at 378 us (Q1) | | | | | | | |
+| ss_cold_1v8_100u | failed: Timestep too small at 378 us (Q1) | | | | | | | |
+| ff_hot_1v8_1u | failed: Timestep too small at 23 us (node sn) | | | | | | | |
+| ff_hot_1v8_100u | 135.1 | 500 | 500 | 500 | 0.6983 | 0.7304 | 0 | 1.339 |
 
-The committed start-up does not serve the new loop. No ramp run reaches a final value within 500 us, so settle_us is the run's length and iref_ratio is 0 everywhere. At SKY130 ss_cold_1v8 IREF stays under 3% of its normal value after either ramp: the pull's gate sn ends near 0.18 V after the 100 us ramp, too low to turn on the 20 um pull (design review DR-12). At SKY130 tt and ff_hot_1v8 the forced and PD runs end at non-physical currents (ratios of -1.2e5 and 1.1e4), which void them. On SG13G2 three of six runs stop with "Timestep too small", and the ramp peaks reach 6.8 times the table's IREF at tt and 1.3 to 1.8 at ff_hot_1v8. The ramp peaks stay at or under 6.8 times IREF in every run that finished, against the 9 to 29 times that the Miller-compensated loop gave during a 1 us ramp even with its start-up removed (loop review LR-1). The start-up is the next piece of work, and its rows stay in signoff/pending with these figures.
+The committed start-up does not serve the new loop. No ramp run reaches a final value within 500 us, so settle_us is the run's length and iref_ratio is 0 everywhere. At SKY130 ss_cold_1v8 IREF stays under 3% of its normal value after either ramp: the pull's gate sn ends near 0.18 V after the 100 us ramp, too low to turn on the 20 um pull (design review DR-12). At SKY130 tt the forced and PD runs end at non-physical currents (ratios of -1.2e5 and -5.5e3), which void them, and both SKY130 ff_hot_1v8 runs stop with "Timestep too small". On SG13G2 three of six runs stop with "Timestep too small". The SG13G2 tt run with the 100 us ramp ends at 99.56 mV, still moving by more than 0.1% over its last 50 us, so it has no final value either. During 1 us ramps the IREF peaks stay at or under 6.8 times the table's IREF in every run that finished, against the 9 to 29 times that the Miller-compensated loop gave even with its start-up removed (loop review LR-1), while the SG13G2 tt run with the 100 us ramp peaks at 16.3 times. The start-up is the next piece of work, and its rows stay in signoff/pending with these figures.
 
 ### A second start-up, tried and not taken
 

@@ -1,6 +1,6 @@
 # Sizing pdbgr
 
-The sizing code turns each kit's measured device parameters into the design table of pdbgr, following Sect. 2 of Programmable Differential Bandgap Reference Circuit for Ultra-Low-Power CMOS LSIs. R1, R2 and the bipolar ratio M = 8 are fixed per kit. For each of the eight codes the code picks the R3 tap from Eq. 12 and the pair multipliers K1 and K2 from Eq. 11, so that VREFD has no slope at 27 C, and rounds both to whole units. The netlist, the decoder and the layout all read the same table.
+The sizing code turns each kit's measured device parameters into the design table of pdbgr, following Sect. 2 of Programmable Differential Bandgap Reference Circuit for Ultra-Low-Power CMOS LSIs. R1, R2 and the bipolar ratio M = 8 are fixed per kit. For each of the eight codes the code picks the R3 tap from Eq. 12 and the ratio K2 / K1 from Eq. 11, so that VREFD has no slope at 27 C, and rounds both to whole units. K1 is the whole of M1 at every code, and only K2 changes with the code. The netlist, the decoder and the layout all read the same table.
 
 You rebuild both tables with
 
@@ -61,23 +61,25 @@ R1 is set for VBE1 / R1 near the IREF that remains after the Q1 current, and R2 
 | R2 | 1.421 MΩ, 22 units | 1.702 MΩ, 25 units |
 | IREF at 27 C | 100.6 nA | 99.3 nA |
 | R3 string, tap spacing | 48 units, 3 units | 48 units, 3 units |
-| M1 elements (s1) | 31 and 33 fingers | 17 and 47 fingers |
+| M1 elements (s1), both on at every code | 32 and 33 fingers | 32 and 32 fingers |
 | M2 elements (s2) | 1, 2, 4, 8, 16, 32, 64, 64 fingers | the same |
 
 ## Codes
 
 The tail current enters the R3 string at the tap that s3 selects. Half of IREF flows to each end, so the effective R3 of a code is the resistance from its tap to the M1 source minus the resistance from its tap to the M2 source, 2j(code + 1) units. The rounding error is the Eq. 10 value with whole K1, K2 and R3, against the code's target.
 
+Every M1 element is on at every code, so that a code change never joins an M1 element to VOUT1. An element joined by a change would bring its gates from its own source, about 1 V above VOUT1, and their charge would land on the CG amplifier's input, a step from which the CG loop does not recover at -40 C (netlist guide, Code changes). K1 is therefore fixed per kit, as the count nearest 64 that keeps the pair within 256 units and the worst rounding error under 0.4% (pdbgr/targets.py). On SKY130, 64 units leave 0.69% at code 0, so M1 has 65 units there (0.38%). The characterisation measures η at the pair's current per M1 finger, IREF / 2 / K1.
+
 | Code | VREFD | SKY130 K1 / K2 | SKY130 R3 | Rounding | SG13G2 K1 / K2 | SG13G2 R3 | Rounding |
 |---|---|---|---|---|---|---|---|
-| 0 | 25 mV | 33 / 37 | 0.387 MΩ | +0.05% | 64 / 72 | 0.408 MΩ | -0.13% |
-| 1 | 50 mV | 31 / 39 | 0.775 MΩ | +0.12% | 64 / 81 | 0.817 MΩ | -0.13% |
-| 2 | 75 mV | 64 / 90 | 1.162 MΩ | -0.10% | 47 / 67 | 1.225 MΩ | -0.06% |
-| 3 | 100 mV | 64 / 101 | 1.550 MΩ | -0.02% | 64 / 103 | 1.633 MΩ | +0.06% |
-| 4 | 125 mV | 64 / 113 | 1.937 MΩ | -0.09% | 47 / 85 | 2.042 MΩ | -0.01% |
-| 5 | 150 mV | 64 / 127 | 2.325 MΩ | +0.01% | 64 / 130 | 2.450 MΩ | -0.08% |
-| 6 | 175 mV | 64 / 142 | 2.712 MΩ | -0.06% | 64 / 146 | 2.859 MΩ | -0.12% |
-| 7 | 200 mV | 33 / 82 | 3.099 MΩ | -0.07% | 47 / 121 | 3.267 MΩ | -0.06% |
+| 0 | 25 mV | 65 / 73 | 0.387 MΩ | +0.36% | 64 / 72 | 0.408 MΩ | -0.13% |
+| 1 | 50 mV | 65 / 82 | 0.775 MΩ | +0.38% | 64 / 81 | 0.817 MΩ | -0.13% |
+| 2 | 75 mV | 65 / 92 | 1.162 MΩ | +0.31% | 64 / 91 | 1.225 MΩ | -0.20% |
+| 3 | 100 mV | 65 / 103 | 1.550 MΩ | +0.17% | 64 / 103 | 1.633 MΩ | +0.06% |
+| 4 | 125 mV | 65 / 115 | 1.937 MΩ | -0.01% | 64 / 115 | 2.042 MΩ | -0.22% |
+| 5 | 150 mV | 65 / 129 | 2.325 MΩ | +0.01% | 64 / 130 | 2.450 MΩ | -0.08% |
+| 6 | 175 mV | 65 / 144 | 2.712 MΩ | -0.11% | 64 / 146 | 2.859 MΩ | -0.12% |
+| 7 | 200 mV | 65 / 162 | 3.099 MΩ | -0.01% | 64 / 165 | 3.267 MΩ | -0.03% |
 
 Each row of the table also holds the switch map (s1[1:0], s2[7:0] and s3[7:0], most significant bit first, as in Verilog) and the elements that are on.
 
@@ -102,8 +104,8 @@ The amplifier enters the budget at that figure. The code then adds units to the 
 | Estimate | 1.50% | 2.15% (not met) |
 | PG mirror, DVG mirror (units per device) | 116, 86 | 128, 128 |
 | Largest fixed sources | R1A and R1B strings, the CG amplifier, M1 and M2 | Q1 and Q2 VBE (1.58 mV), the CG input pair, R1A and R1B strings |
-| 40-sample Monte Carlo of the core deck, seeds 1 to 40 | 1.31% (36 samples) | 2.01% (36 samples) |
-| Samples in the low-current state | 4 (seeds 3, 13, 16, 33) | 4 (seeds 1, 8, 22, 38) |
+| 40-sample Monte Carlo of the core deck, seeds 1 to 40 | 1.33% (36 samples) | 2.03% (36 samples) |
+| Samples in the low-current state | 4 (seeds 2, 3, 13, 33) | 4 (seeds 1, 8, 22, 38) |
 
 The SG13G2 budget cannot reach 1.5% with one npn13G2 per unit and is a listed miss. A larger input pair would not rescue it: at 105 units the estimate is still 2.06%, and every unit adds gate to the taps, which limit the CG loop. The spreads come from `pytest tests/test_core_deck.py`, which leaves the low-current samples out of them. Those samples are a listed miss on both kits until the start-up circuit serves. The core deck holds the input pair only, so its spread leaves out the folding sinks and the top mirror.
 
@@ -122,15 +124,15 @@ The core deck (pdbgr/coredeck.py) holds the kit's bipolar units, every unit resi
 
 The DVG loop is held open. The deck forces VREFD at seven values around Eq. 12 and holds the mirror's output at the diode's voltage, and VREFD is where the pair's current imbalance crosses zero. A closed ideal loop of high gain sent ngspice's Newton iteration into states far from the running one, where the SKY130 resistor turns negative and the SG13G2 pMOS carries gate current. Each code is run at 27 C and at seven temperatures from -40 to 125 C (-40, -12.5, 15, 42.5, 70, 97.5 and 125 C), each temperature as its own deck. A .dc temperature sweep of the same deck stalled for many minutes at some codes on both kits, so the sweep is made of separate runs, each starting from the node voltages that the weak-inversion law gives at its temperature.
 
-A code passes when VREFD at 27 C lies within 2% of Eq. 12, the sweep stays within 1% of the 27 C value, and the step from the code below rises. The 2% bound is the sum of what Eq. 12 leaves out: the rounding (at most 0.15%), the curvature of VBE and the change of η away from 27 C (a few tenths of a percent), and the finite gain of the CG stage (under 0.05%). It assumes that the tail carries IREF.
+A code passes when VREFD at 27 C lies within 2% of Eq. 12, the sweep stays within 1% of the 27 C value, and the step from the code below rises. The 2% bound is the sum of what Eq. 12 leaves out: the rounding (at most 0.38%), the curvature of VBE and the change of η away from 27 C (a few tenths of a percent), and the finite gain of the CG stage (under 0.05%). It assumes that the tail carries IREF.
 
 | Result (make check-core-KIT) | SKY130 | SG13G2 |
 |---|---|---|
-| VREFD at 27 C against Eq. 12 | -1.9 to -2.6% | -0.02 to +0.20% |
+| VREFD at 27 C against Eq. 12 | -1.75 to -2.68% | -0.08 to +0.20% |
 | Tail current against IREF | -3.7 to -4.2% | -0.05% |
-| Largest change over -40 to 125 C | 1.5 to 1.6% | 3.2 to 5.5% (over 6% at code 0) |
-| Steps | all rising, 24.1 to 24.5 mV | all rising, 24.9 to 25.1 mV |
+| Largest change over -40 to 125 C | 1.54 to 1.60% | 2.6 to 4.9% (over 6% at code 0) |
+| Steps | all rising, 24.0 to 24.5 mV | all rising, 24.7 to 25.2 mV |
 
 On SKY130 the tail source's drain sits about 0.5 V above the CG branch nodes, and the thick pMOS loses about 4% of its current there, which Eq. 12 does not see. On SG13G2 VREFD rises steeply above 100 C. Both are listed misses in signoff/pending. `make check-core-KIT` fails on anything else, and on a model error or drift whose miss is not listed.
 
-The tests (tests/test_core_deck.py) repeat the check and add three second simulations: the amplifier-offset sensitivity of the budget against the core deck with ±1 mV at the pair's gate, η against a two-point slope of the unit pMOS, and the mismatch estimate against 40 Monte Carlo samples with seeds 1 to 40. A sample whose IREF falls under 80% of nominal sits in the core's low-current state (design review, DR-4). It is counted apart and left out of the spread.
+The tests (tests/test_core_deck.py) repeat the check and add three second simulations: the amplifier-offset sensitivity of the budget against the core deck with ±1 mV at the pair's gate, η against a two-point slope of the unit pMOS, and the mismatch estimate against 40 Monte Carlo samples with seeds 1 to 40. A sample whose IREF falls under 80% of nominal at any point of its balance sweep sits in the core's low-current state there (design review, DR-4), and a crossing between such a point and a running one is no VREFD. It is counted apart and left out of the spread.
