@@ -13,7 +13,7 @@ pdbgr_core is the analog part of pdbgr at transistor level: the current generato
 | VOUT1 | output | about 0.26 V | R1 tap of the CG |
 | VOUT2 | output | VOUT1 + VREFD | DVG output |
 | pd | input | VDD | power-down, active high |
-| s1_1, s1_0 | input | VDD | M1 elements on when high |
+| s1_1, s1_0 | input | VDD | M1 elements on when high, both high at every code |
 | s2_7 to s2_0 | input | VDD | M2 elements on when high |
 | s3_7 to s3_0 | input | VDD | R3 tap of line k selected when high, exactly one high |
 
