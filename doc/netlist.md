@@ -10,12 +10,14 @@ pdbgr_core is the analog part of pdbgr at transistor level: the current generato
 |---|---|---|---|
 | VDD | supply | 1.8 to 3.6 V | analog supply |
 | VSS | ground | 0 V | ground and substrate |
-| VOUT1 | output | about 0.26 V | R1 tap of the CG |
-| VOUT2 | output | VOUT1 + VREFD | DVG output |
+| VOUT1 | output | about 0.26 V | R1 tap of the CG; drives gates only, at most 1 pF to VSS and no DC current, because a current drawn from VOUT1 moves VREFD |
+| VOUT2 | output | VOUT1 + VREFD | DVG output; drives gates only, at most 1 pF to VSS and no DC current |
 | pd | input | VDD | power-down, active high |
 | s1_1, s1_0 | input | VDD | M1 elements on when high, both high at every code |
 | s2_7 to s2_0 | input | VDD | M2 elements on when high |
 | s3_7 to s3_0 | input | VDD | R3 tap of line k selected when high, exactly one high |
+
+VOUT1 has no drive of its own, so any DC load on the outputs, a resistor across VOUT2 and VOUT1 among them, draws its current from the R1 tap. Each nA drawn from VOUT1 moves the 100 mV code by about 3.9 mV on SKY130 and 3.3 mV on SG13G2, the tap's source resistance (R1A parallel R1B, 2.35 and 2.1 MOhm) times the offset sensitivity of 1.65 and 1.59 mV per mV from the headroom reports. The loop rows are measured with 1 pF on each output.
 
 The select lines are at VDD level. The decoder, the level shifters and the VDDD-valid detector belong to the top cell pdbgr, which is not written yet. With the select ports driven from a VDDD of 1.8 V while VDD is 3.3 V, the tap-select and power-down inverters of pdbgr_core draw several microamperes, so you must drive them at VDD.
 
