@@ -247,7 +247,7 @@ What these runs show: the pull must move PG about 1 V against about 25 pF of mir
 | Patch | Built by | Fails | Why |
 |---|---|---|---|
 | tests/faults/r3_tap_table_shifted.patch | make netlist-files-KIT | spec code_accuracy | Each s3 line takes the next code's tap, so the 25 mV code reads about 46 mV. The netlist rules (pdbgr/netcheck.py) also see the tap read back from the netlist differ from the table |
-| tests/faults/q2_four_units.patch | make netlist-files-KIT | spec drift_100mv on SKY130, spec code_accuracy on SG13G2 | Q2 of 4 units lowers IREF by about 15 nA and every code by 13 to 14% (design review, fault arithmetic). In the sign-off run of this version the patch gives drift.error_pct 14.6 to 14.7% on SKY130 and trim.error_pct 9.8% on SG13G2 at tt |
+| tests/faults/q2_four_units.patch | make netlist-files-KIT | spec drift_100mv on SKY130, spec code_accuracy on SG13G2 | Q2 of 4 units lowers IREF by about 15 nA and every code by 13 to 14% (design review, fault arithmetic). In the sign-off run of this version the patch gives drift.error_pct 14.4 to 14.5% on SKY130 and trim.error_pct 9.9% on SG13G2 at tt |
 
 The plan gives drift_100mv as the row that Q2 of 4 units must fail. On SG13G2 the unpatched netlist misses that row itself, so its entry stays on code_accuracy and the drift entry is listed.
 
