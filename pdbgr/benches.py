@@ -277,15 +277,17 @@ def final_lines(expected):
             f"if abs(final_mv - {expected:.4f}) > {NORMAL_TOLERANCE * expected:.4f}", "let normal_ok = 0", "end"]
 
 
+# k: the first point after the last one outside the band
+LAST_OUTSIDE = ("let k = last", "while k >= 0", "if dev[k] > band", "break", "end", "let k = k - 1", "end",
+                "if k < last", "let k = k + 1", "end")
+
+
 def run_figures(name):
     """Control lines for one transient run: VREFD and IREF at its end, and its settling time."""
     return ["let vrefd = (v(VOUT2) - v(VOUT1)) * 1000", "let last = length(vrefd) - 1",
             f"let {name}_mv = vrefd[last]", f"let {name}_iref = iref[last]",
             "* the settling time: after the last point outside the band around the final value",
-            f"let dev = abs(vrefd - final_mv)", "let k = last", "while k >= 0",
-            "if dev[k] > band", "break", "end", "let k = k - 1", "end",
-            "if k < last", "let k = k + 1", "end",
-            f"let {name}_us = time[k] * 1e6"]
+            f"let dev = abs(vrefd - final_mv)", *LAST_OUTSIDE, f"let {name}_us = time[k] * 1e6"]
 
 
 def startup(table):
@@ -356,9 +358,7 @@ def change_run(old, new):
             f"let target = $target{old}{new}", f"let band = {SETTLE_BAND:g} * abs(target)",
             "let dev = abs(vrefd - target)",
             "* the settling time: after the last point outside the band, from the change",
-            "let k = last", "while k >= 0", "if dev[k] > band", "break", "end", "let k = k - 1", "end",
-            "if k < last", "let k = k + 1", "end",
-            f"let {name}_us = time[k] * 1e6 - {CHANGE_AT_US:g}",
+            *LAST_OUTSIDE, f"let {name}_us = time[k] * 1e6 - {CHANGE_AT_US:g}",
             f"if {name}_us < 0", f"let {name}_us = 0", "end",
             "* a run that ends outside the band has not settled",
             f"if dev[last] > band", f"let {name}_us = {CHANGE_RUN_US - CHANGE_AT_US:g}", "end",
