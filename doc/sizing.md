@@ -68,7 +68,7 @@ R1 is set for VBE1 / R1 near the IREF that remains after the Q1 current, and R2 
 
 The tail current enters the R3 string at the tap that s3 selects. Half of IREF flows to each end, so the effective R3 of a code is the resistance from its tap to the M1 source minus the resistance from its tap to the M2 source, 2j(code + 1) units. The rounding error is the Eq. 10 value with whole K1, K2 and R3, against the code's target.
 
-Every M1 element is on at every code, so that a code change never joins an M1 element to VOUT1. An element joined by a change would bring its gates from its own source, about 1 V above VOUT1, and their charge would land on the CG amplifier's input, a step from which the CG loop does not recover at -40 C (netlist guide, Code changes). K1 is therefore fixed per kit, as the count nearest 64 that keeps the pair within 256 units and the worst rounding error under 0.4% (pdbgr/targets.py). On SKY130, 64 units leave 0.69% at code 0, so M1 has 65 units there (0.38%). The characterisation measures η at the pair's current per M1 finger, IREF / 2 / K1.
+Every M1 element is on at every code, so that a code change never joins an M1 element to VOUT1. An element joined by a change would bring its gates from its own source, about 1 V above VOUT1, and their charge would land on the CG amplifier's input, a step from which the CG loop does not recover at -40 C (netlist guide, Code changes). K1 is therefore fixed per kit, as the count nearest 64 that keeps the pair within 256 units and the worst rounding error under 0.4% (pdbgr/targets.py; `pytest -s tests/test_sizing.py -k nearest` prints the scan and holds the targets to it). On SKY130, 64 units leave 0.69% at code 0, so M1 has 65 units there (0.38%). The characterisation measures η at the pair's current per M1 finger, IREF / 2 / K1.
 
 | Code | VREFD | SKY130 K1 / K2 | SKY130 R3 | Rounding | SG13G2 K1 / K2 | SG13G2 R3 | Rounding |
 |---|---|---|---|---|---|---|---|
