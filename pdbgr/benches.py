@@ -389,13 +389,14 @@ def code_change(table):
     for old, new in CODE_CHANGES:
         lines.append(f"* code {old} to code {new}: the new code's value at the corner's temperature")
         if previous is None:
-            lines += set_code(table, new) + walk(pairs, start, low, high, HOT_START[kit])
+            lines += [*set_code(table, new), *walk(pairs, start, low, high, HOT_START[kit]), "let t = corner"]
         else:
-            # from the last case's old code, solved again so that its gates can be carried
-            lines += set_code(table, previous) + ["let t = corner", *point(low, high)]
-            lines += advance(pairs, gate_sources(table, new))
-        lines += [*set_code(table, new), "let t = corner", *point(low, high),
-                  f"set target{old}{new} = $&vrefd_point", "* the old code from the new one's solution",
+            # the last case's old code, which its lines still hold at DC, solved again so that its
+            # gates can be carried; the reset puts its nodesets back in place of the transient's end
+            lines += ["reset", "let t = corner", *point(low, high), *advance(pairs, gate_sources(table, new)),
+                      *set_code(table, new)]
+        lines += [*point(low, high), f"set target{old}{new} = $&vrefd_point",
+                  "* the old code from the new one's solution",
                   *advance(pairs, gate_sources(table, old)), *set_code(table, old), *point(low, high),
                   *advance(pairs), *set_code(table, new, old), *change_run(old, new), ""]
         previous = old
