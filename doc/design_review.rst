@@ -40,10 +40,10 @@ Only one cell is laid out so far, the SKY130 BJT array (bjt_array). Q1 is placed
      - code_accuracy and code_steps met at the three corners on SKY130 (0.75% at tt) and at tt and ss_cold_1v8 on SG13G2 (0.23% at tt); no SG13G2 figure at ff_hot_1v8
    * - Drift bench on the schematic
      - ``signoff run`` at the three corners
-     - SKY130 met at the three corners (0.30 to 0.57%). SG13G2 misses 2% at 125 C at tt and ss_cold_1v8 (3.84% and 4.33%) and leaves the running branch at ff_hot_1v8
+     - SKY130 met at the three corners (0.30 to 0.57%) and by the row drift_100mv_3v6 at ss with VDD at 3.6 V (0.64%). SG13G2 misses 2% at 125 C at tt and ss_cold_1v8 (3.83% and 4.33%) and leaves the running branch at ff_hot_1v8
    * - Headroom report (design/headroom_sky130.md, design/headroom_ihp.md)
      - make headroom and [[rebuilt]]
-     - Written. All 15 conditions have an operating point on both kits, and every current source keeps more than 0.15 V
+     - Written. All 27 conditions have an operating point on both kits, every current source keeps more than 0.15 V, and the start-up's pull draws under 10 pA at each
    * - r3_tap_table_shifted
      - Planted fault in the netlist, schematic trim bench
      - Caught by spec code_accuracy on both kits
@@ -55,7 +55,7 @@ Only one cell is laid out so far, the SKY130 BJT array (bjt_array). Q1 is placed
      - loop_margin_cg and loop_margin_dvg met on the schematic at the three corners on both kits (least 61.5 and 64.5 degrees on SKY130, 77.8 and 62.1 on SG13G2); DC gain, settling and tap capacitances in the netlist guide (Loop bench)
    * - CG amplifier offset
      - tests/test_amp_offset.py, 20 mismatch samples of the netlist at tt and ss_cold_1v8 on both kits, against the sizing budget
-     - Sigma 0.506 and 0.504 mV on SKY130 (tt, ss_cold_1v8) against 0.448 mV budgeted, 0.393 and 0.395 mV on SG13G2 against 0.433 mV. SKY130 samples with the start-up's pull on or in the low-current state are counted apart and listed (``project:miss:pull_on_sky130_tt``, ``project:miss:pull_on_sky130_ss_cold_1v8``, ``project:miss:offset_low_current_sky130_ss_cold_1v8``)
+     - Sigma 0.464 and 0.470 mV on SKY130 (tt, ss_cold_1v8) against 0.448 mV budgeted, 0.393 and 0.395 mV on SG13G2 against 0.433 mV. Every sample of both kits runs with the start-up's pull off and none sits in the low-current state
    * - startup_mismatch row
      - Written in both configurations
      - Pending
@@ -83,7 +83,7 @@ Findings
      - A one-stage amplifier with a pMOS pair at 0.3 V stops near 1.3 V, while PG sits near 2.3 V at 3.3 V, and line regulation needs 66 dB at ff and 125 C
      - Two gain stages or a folded cascode with a pMOS output, 66 dB or more at ff and 125 C, 150 nA for both stages, compensation from PG to VDD
      - Headroom report at 1.8 and 3.6 V at both extreme corners, an .op of the amplifier output at 1.8 and 3.6 V, the line and psrr benches
-     - The CG amplifier of the netlist is a folded cascode with its output at PG. The loop bench reads its DC gain at ff, 125 C, 3.6 V as 71.8 dB on SKY130 and 73.6 dB on SG13G2, and the headroom report puts PG at least 0.51 V (SKY130) and 0.25 V (SG13G2) below VDD, with every current source above 0.15 V at all 15 conditions on both kits. Planned (``project:cell:amplifiers``, ``project:bench:line``, ``project:bench:psrr``, ``pdbgr_sky130:spec:line_regulation``, ``pdbgr_ihp:spec:line_regulation``, ``project:stretch:psrr_1khz``)
+     - The CG amplifier of the netlist is a folded cascode with its output at PG. The loop bench reads its DC gain at ff, 125 C, 3.6 V as 71.9 dB on SKY130 and 74.0 dB on SG13G2, and the headroom report puts PG at least 0.51 V (SKY130) and 0.25 V (SG13G2) below VDD, with every current source above 0.15 V at all 27 conditions on both kits. Planned (``project:cell:amplifiers``, ``project:bench:line``, ``project:bench:psrr``, ``pdbgr_sky130:spec:line_regulation``, ``pdbgr_ihp:spec:line_regulation``, ``project:stretch:psrr_1khz``)
    * - DR-3 No mismatch budget
      - Unit-sized devices give 4 to 10% sigma/mean at the 100 mV code against the 2% monte_carlo limit
      - The sizing code computes each sensitivity and each source's deviation from the kit's mismatch models and sizes the CG amplifier, the DVG mirror and the PG mirror for 1.5%, with R1B / R1 kept at 0.40 to 0.45
@@ -132,13 +132,18 @@ Findings
    * - DR-12 The folded-cascode CG loop, run by one reviewer before its last sizing changes
      - The change of the CG loop (folded-cascode amplifier with its output at PG, no pMOS cascodes on its top mirror, every bias from PG, PG compensated to VDD only, the CG cascodes on a follower of the tail's drain with a 4 pF MIM on its output) was given to one reviewer with only the specification and the change, who ran the loop, trim and start-up benches and operating points at the worst corners (12 runs). (1) SKY130, ss_cold_1v8, 100 us ramp: the core does not start; VDD - PG is 34 mV at 500 us and sn ends at 0.18 V, too low for the 20 um pull; from the forced zero-current point VDD - PG is 4.6 mV. (2) The same at ss, -40 C, 3.6 V: the forced start ends at VREFD 1408 mV. (3) At ss, -40 C, 3.6 V the running point holds sn at 0.88 V and the pull sinks 3.1 nA from PG, so the amplifier sits 3.1 mV off balance, code 0 reads +5.9%, and the loop bench finds no crossover. (4) SG13G2, ff, 125 C, 3.6 V: CG DC gain 62.4 dB, the folding sinks in triode (fa 0.205 V, nbc 0.525 V). (5) SG13G2, ss, -40 C, 3.6 V: CG margin 50.4 degrees at code 0 and a step settling in 123 us. (6) SKY130, ff, 125 C, 3.6 V, code 0: DVG DC gain 64.2 dB, the output device at VDS 0.19 V with gm/gds 48.5. (7) SG13G2 ss_cold_1v8, 1 us ramp: the start-up run stops with "Timestep too small" at Q1. No fault: trim at ss_cold_1v8 on both kits, the loops at SKY130 ff 3.6 V and SG13G2 ff and ss 3.6 V, every device in saturation at SKY130 ff 125 C and ss -40 C, and cb during the ramps (at most 0.12 V at 1.8 V and 1.05 V at 3.6 V)
      - (4) The nMOS cascode with about 3.1 V across it at 125 C leaks an impact-ionisation current to its bulk in proportion to its own current, so the SG13G2 folded branch runs at 0.05 of IREF (sinks at 0.1125 of IREF per column) and nbc comes from a longer diode. (6) The DVG output device is two copies of the mirror's device at its full length, and the DVG compensation is 8 pF with 20 zero-resistor units to keep its margin. (5) was rerun on the changed netlist. (1) to (3) and (7) belong to the start-up, which is the next piece of work
-     - (4) and (6): tests/test_loop.py::test_dc_gain_at_ff_125c_3v6 (71.4 and 67.3 dB on SKY130, 73.6 and 70.1 dB on SG13G2, code 0). (5): the loop bench at ``--at vdd=3.6`` (netlist guide, Loop bench). (1) to (3) and (7): the startup study (``python -m pdbgr.startup``) and the loop bench at SKY130 ss, -40 C, 3.6 V
-     - (4) to (6) fixed: SG13G2 77.8 degrees and 76.8 us at ss, -40 C, 3.6 V. (1) to (3) and (7) open (``project:cell:startup``, the startup rows of both kits, ``project:miss:pull_on_sky130_tt``). The review of DR-13 (one reviewer, the specification and the change only) found the state of (3) behind three more misses at SKY130 ss, -40 C, 3.6 V: a change from code 0 to code 7 that never settles (row code_change_3v6), drift of the 100 mV code at 5.90% (``project:miss:drift_sky130_ss_3v6``), and line regulation of 6.13 mV/V at code 7 (``pdbgr_sky130:spec:line_regulation``)
+     - (4) and (6): tests/test_loop.py::test_dc_gain_at_ff_125c_3v6 (71.5 and 67.3 dB on SKY130, 74.0 and 70.1 dB on SG13G2, code 0). (5): the loop bench at ``--at vdd=3.6`` (netlist guide, Loop bench). (1) to (3) and (7): the startup study (``python -m pdbgr.startup``) and the loop bench at SKY130 ss, -40 C, 3.6 V
+     - (4) to (6) fixed: SG13G2 77.8 degrees and 76.8 us at ss, -40 C, 3.6 V. (3) fixed (DR-14), and with it the three misses that the review of DR-13 (one reviewer, the specification and the change only) found behind it at SKY130 ss, -40 C, 3.6 V: the change from code 0 to code 7, drift of the 100 mV code, and line regulation at code 7. (1), (2) and (7) open (``project:cell:startup``, the startup rows of both kits)
    * - DR-13 A code change joined parked M1 gates to VOUT1
      - SKY130 ss_cold_1v8, codes 7 to 3 and 0 to 1 never settled
      - Both M1 elements on at every code
      - codechange bench, row code_change
      - Fixed; review found no new fault (DR-12)
+   * - DR-14 Start-up pull partly on at SKY130 ss, -40 C, 3.6 V
+     - Release threshold near the running state; 100 mV code +5.3%
+     - Start-up replica of two PG-mirror fingers, was six
+     - Row drift_100mv_3v6, the headroom report's Xspull column
+     - Fixed
 
 Faults
 ------
@@ -245,7 +250,7 @@ The "Loop and start-up review" of the design review found the CG loop of the fir
      - A replica capacitor on tb cost 15 to 20 degrees at ss, -40 C; the DVG load of two short fingers moved VREFD to 98.87 mV at ff, 125 C, 3.6 V; 64 to 65 dB at ff, 125 C
      - Taps not matched and kept small, the DVG load a ratioed copy in the PG mirror's unit, the amplifier's DC gain raised
      - The loop bench with both tap capacitances per code, tests/test_loop.py::test_dc_gain_at_ff_125c_3v6
-     - VOUT1 1.5 to 1.9 pF and tb 0.3 to 0.9 pF at codes 0 and 7; CG DC gain at ff, 125 C, 3.6 V 71.4 dB (SKY130) and 73.6 dB (SG13G2)
+     - VOUT1 1.5 to 1.9 pF and tb 0.3 to 0.9 pF at codes 0 and 7; CG DC gain at ff, 125 C, 3.6 V 71.5 dB (SKY130) and 74.0 dB (SG13G2)
    * - LR-13 The loop is slow at ff, 125 C, and the cascode gates kick VOUT1
      - Crossover 2.0 kHz at ff, 125 C, a start not settled after 400 us, and IREF at 4.2 times at ss, -40 C, 3.6 V from the cascode gates at VOUT1
      - The CG cascodes on a follower of the tail's drain, with a MIM capacitor on its output; the step settling held at ff, 125 C

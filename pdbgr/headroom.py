@@ -16,7 +16,8 @@ from pdbgr.sizing import CODES, SizingError, replace_text, row
 
 LIMIT_V = 0.15
 SUPPLIES_V = (1.8, 3.6)
-EXTREMES = (("ss", -40.0), ("ff", 125.0))
+# the start-up pull is nearest to on at -40 C with VDD high, so every process runs cold
+EXTREMES = (("ss", -40.0), ("tt", -40.0), ("ff", -40.0), ("ff", 125.0))
 CORNERS = (("tt", 27.0, 3.3, "typical"), ("ss", -40.0, 1.8, "worst"), ("ff", 125.0, 1.8, "worst"))
 LEAKAGE_CORNER = ("ff", 125.0)
 DRIFT_BUDGET_PCT = 2.0
@@ -35,6 +36,9 @@ BRANCHES = (("CG branches", ("pga", "pgb"), 200),
             ("CG amplifier", ("atail", "apta0", "aptb0", "abs", "abc", "abw", "acf0"), 150),
             ("DVG tail", ("pgt",), 100), ("DVG second stage", ("dload",), 100))
 REPLICA = "srep"
+PULL = "spull"
+# a pull above this draws PG in the running state (as in pdbgr.ampoffset)
+PULL_LIMIT_A = 10e-12
 STARTUP_BUDGET_NA = 20
 TOTAL_BUDGET_NA = {"typical": 700, "worst": 1200}
 VOUT1 = "vout1"
@@ -170,7 +174,7 @@ def measured_nets(plan, condition):
 
 
 def currents_read(plan):
-    return sorted({name for _, names, _ in BRANCHES for name in names} | {REPLICA}) + plan.switches
+    return sorted({name for _, names, _ in BRANCHES for name in names} | {REPLICA, PULL}) + plan.switches
 
 
 def expected(plan, condition):
@@ -287,6 +291,7 @@ def branch_currents(result):
     found = {label: sum(figures[f"i_{name}"] for name in names) for label, names, _ in BRANCHES}
     found["start-up and the rest"] = figures["idd"] - sum(found.values())
     found["Xsrep"] = figures[f"i_{REPLICA}"]
+    found["Xspull"] = abs(figures[f"i_{PULL}"])
     return found
 
 
@@ -424,10 +429,11 @@ def output_section(results):
 
 
 def current_section(results):
-    labels = [label for label, _, _ in BRANCHES] + ["start-up and the rest", "Xsrep"]
+    labels = [label for label, _, _ in BRANCHES] + ["start-up and the rest", "Xsrep", "Xspull (pA)"]
     header = ["Condition", "Code", "IDD (nA)", "Total budget", *labels]
     budget = ["plan budget", "", "", f"{TOTAL_BUDGET_NA['typical']} typical, {TOTAL_BUDGET_NA['worst']} worst",
-              *(str(value) for _, _, value in BRANCHES), f"under {STARTUP_BUDGET_NA}", "within start-up"]
+              *(str(value) for _, _, value in BRANCHES), f"under {STARTUP_BUDGET_NA}", "within start-up",
+              f"under {PULL_LIMIT_A * 1e12:g}"]
     rows = [budget]
     for result in results:
         if not result.running:
@@ -441,8 +447,13 @@ def current_section(results):
         rows.append([result.condition.corner, str(result.condition.code), nano(total) + (" OVER" if over else ""),
                      f"{TOTAL_BUDGET_NA[kind]} ({kind})",
                      *(nano(branches[label]) for label, _, _ in BRANCHES),
-                     nano(startup) + (" OVER" if startup * 1e9 > STARTUP_BUDGET_NA else ""), nano(branches["Xsrep"])])
+                     nano(startup) + (" OVER" if startup * 1e9 > STARTUP_BUDGET_NA else ""), nano(branches["Xsrep"]),
+                     pull_cell(branches["Xspull"])])
     return table_lines(header, rows)
+
+
+def pull_cell(current):
+    return significant(current * 1e12) + (" ON" if current > PULL_LIMIT_A else "")
 
 
 def leak_cell(currents, name):
@@ -541,7 +552,9 @@ def report(plan, results, command):
               "its bias), "
               "Xpgt (DVG tail) and Xdload (DVG second stage). The start-up column is IDD less those branches, "
               "so it holds the start-up circuit, detector, level shifters and every junction leakage, "
-              "and Xsrep is its replica branch. "
+              "and Xsrep is its replica branch. Xspull is the start-up's pull on PG, which must draw nothing in "
+              f"the running state: ON marks a pull above {PULL_LIMIT_A * 1e12:g} pA, which the CG amplifier's input "
+              "would then carry. "
               "The total is held to the typical budget at tt and to the worst-corner budget elsewhere.",
               "", *current_section(results)]
     lines += ["", f"## VOUT1 leakage at {LEAKAGE_CORNER[0]} {LEAKAGE_CORNER[1]:g} C", "",

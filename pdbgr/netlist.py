@@ -38,9 +38,10 @@ VOUT1_SWITCH_LENGTH_UM = 4.0
 VOUT2_SWITCH_LENGTH_UM = 1.0
 SENSE = (2.0, 5.0)
 HYSTERESIS = (0.5, 10.0)
-# IREF over the replica current: Q1 must carry 2.6 times the replica current, because the
-# reference side of the comparator is twice as wide, so the core is released near 80% of IREF
-REPLICA_SHARE = 21
+# IREF over the replica current: with the reference side twice as wide, Q1 must carry several
+# times the replica current to release the pull, and in the running state it must stay well clear
+# of that threshold at every corner (the Xspull column of the headroom report)
+REPLICA_SHARE = 58
 PULL_LENGTH_UM = 20.0
 
 

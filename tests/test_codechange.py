@@ -77,3 +77,27 @@ def test_deck_switches_each_case_from_the_old_code_to_the_new(kit):
         for port, level in netlist.select_levels(table, old).items():
             assert f"alterparam was_{port}={level}" in last
             assert f"alterparam now_{port}={netlist.select_levels(table, new)[port]}" in last
+
+
+def test_a_held_node_keeps_its_guess_unless_walked():
+    pairs = [("xdut.na", 0.6), ("xdut.sm", 2.4), ("xdut.vr", 0.55)]
+    assert benches.carry(pairs, held=("xdut.sm",)) == ["alterparam ns0=$&v(xdut.na)", "alterparam ns2=$&v(xdut.vr)",
+                                                       "reset"]
+    assert benches.carry(pairs, held=("xdut.sm",), walked="corner <= 77") == [
+        "alterparam ns0=$&v(xdut.na)", "alterparam ns2=$&v(xdut.vr)", "if corner <= 77",
+        "alterparam ns1=$&v(xdut.sm)", "end", "reset"]
+    assert len(benches.carry(pairs)) == len(pairs) + 1
+
+
+@pytest.mark.parametrize("kit", ["sky130", "ihp"])
+def test_deck_holds_the_start_up_nodes_only_at_a_hot_start(kit):
+    text = benches.code_change(netlist.load(kit, ROOT / f"design/sizing_{kit}.json"))
+    for node in ("xdut.sm", "xdut.vr"):
+        assert f"v({node})={{ns" in text
+        carries = [line for line in text.splitlines() if line.endswith(f"=$&v({node})")]
+        assert carries
+        lines = text.splitlines()
+        guarded = [index for index, line in enumerate(lines) if line.endswith(f"=$&v({node})")
+                   and any(lines[back].startswith("if corner <= ") for back in range(index - 2, index))]
+        print(f"codechange: {kit} {node}: {len(carries)} carries, {len(guarded)} only below the start temperature")
+        assert len(guarded) == (len(carries) if node in benches.HELD[kit] else 0)

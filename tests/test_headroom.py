@@ -88,6 +88,19 @@ def test_flag_reaches_the_table(vds, expected, tmp_path):
     assert ("FLAG" in row[column]) is expected
 
 
+@pytest.mark.parametrize("pull, expected", [(9e-12, False), (11e-12, True), (-11e-12, True)])
+def test_pull_on_reaches_the_table(pull, expected, tmp_path):
+    plan = built("sky130", tmp_path)
+    condition = headroom.Condition("ss", -40.0, 3.6, 3)
+    figures = running_figures(plan, condition)
+    figures["i_spull"] = pull
+    text = "\n".join(headroom.current_section([headroom.Result(condition, figures)]))
+    print(text)
+    cell = text.splitlines()[-1].split(" | ")[-1]
+    assert cell.startswith(f"{abs(pull) * 1e12:g}")
+    assert ("ON" in cell) is expected
+
+
 @pytest.mark.parametrize("values", [{"Xpca": 0.30, "Xpcb": 0.20}, {"Xpcb": 0.20, "Xpca": 0.30}])
 def test_least_and_highest_in_both_orders(values):
     assert headroom.least(values) == ("Xpcb", 0.20)
@@ -183,7 +196,7 @@ def test_state_outside_the_running_block_gives_its_line(tmp_path, monkeypatch):
     assert "transient op" in result.reason
 
 
-@pytest.mark.parametrize("how", ["garbled", "missing"])
+@pytest.mark.parametrize("how", ["garbled", "missing", "missing pull"])
 def test_bad_figure_fails_clearly(how, tmp_path, monkeypatch):
     plan = built("sky130", tmp_path)
     figures = running_figures(plan, COLD)
@@ -192,9 +205,12 @@ def test_bad_figure_fails_clearly(how, tmp_path, monkeypatch):
         text = "".join("n_ma = 1.2.3\n" if line.startswith("n_ma = ") else line + "\n"
                        for line in text.splitlines())
         pattern = r"ss -40 C 1.8 V code 3: figure n_ma has no number"
-    else:
+    elif how == "missing":
         text = text.replace("i_pgt = 1e-07\n", "")
         pattern = r"ss -40 C 1.8 V code 3: the run printed no i_pgt"
+    else:
+        text = text.replace("i_spull = 1e-07\n", "")
+        pattern = r"ss -40 C 1.8 V code 3: the run printed no i_spull"
     fake_ngspice(tmp_path, monkeypatch, text)
     with pytest.raises(headroom.HeadroomError, match=pattern) as error:
         headroom.measure(plan, COLD, tmp_path / "run")

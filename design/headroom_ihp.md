@@ -14,11 +14,15 @@ The least current-source VDS, the least amplifier output distance to a rail and 
 
 | Corner | Least VDS (V) | Device and code | Least output distance (V) | Node and code | Highest IDD (nA) | Codes without an operating point |
 |---|---|---|---|---|---|---|
-| ss -40 C 1.8 V | 0.18 | Xasb, code 0 | 0.18 | fa to VSS, code 0 | 459, code 7 | none |
-| ss -40 C 3.6 V | 0.18 | Xasb, code 0 | 0.18 | fa to VSS, code 0 | 465, code 3 | none |
-| ff 125 C 1.8 V | 0.17 | Xpca, code 0 | 0.14 FLAG | d1 to VSS, code 7 | 860, code 0 | none |
-| ff 125 C 3.6 V | 0.17 | Xpcb, code 0 | 0.14 FLAG | d1 to VSS, code 7 | 867, code 0 | none |
-| tt 27 C 3.3 V | 0.22 | Xasb, code 0 | 0.22 | fa to VSS, code 0 | 587, code 3 | none |
+| ss -40 C 1.8 V | 0.18 | Xasb, code 0 | 0.18 | fa to VSS, code 0 | 414, code 7 | none |
+| ss -40 C 3.6 V | 0.18 | Xasb, code 0 | 0.18 | fa to VSS, code 0 | 417, code 3 | none |
+| tt -40 C 1.8 V | 0.19 | Xasb, code 0 | 0.19 | fa to VSS, code 0 | 614, code 7 | none |
+| tt -40 C 3.6 V | 0.19 | Xasb, code 0 | 0.19 | fa to VSS, code 0 | 624, code 3 | none |
+| ff -40 C 1.8 V | 0.20 | Xasb, code 0 | 0.20 | fa to VSS, code 0 | 1066, code 7 | none |
+| ff -40 C 3.6 V | 0.20 | Xasb, code 0 | 0.20 | fa to VSS, code 0 | 1092, code 0 | none |
+| ff 125 C 1.8 V | 0.17 | Xpca, code 0 | 0.14 FLAG | d1 to VSS, code 7 | 825, code 0 | none |
+| ff 125 C 3.6 V | 0.17 | Xpcb, code 0 | 0.14 FLAG | d1 to VSS, code 7 | 831, code 0 | none |
+| tt 27 C 3.3 V | 0.22 | Xasb, code 0 | 0.22 | fa to VSS, code 0 | 546, code 3 | none |
 
 ## Current-source headroom
 
@@ -26,21 +30,33 @@ Each device column is the source-to-drain voltage magnitude of that current sour
 
 | Condition | Code | Xpga | Xpgb | Xpgt | Xatail | Xdload | Xsrep | Xpca | Xpcb | Xasa | Xasb | Xanca | Xapta | Tap switch drop | Least |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss -40 C 1.8 V | 0 | 0.74 | 0.74 | 0.77 | 0.82 | 1.48 | 1.15 | 0.38 | 0.38 | 0.18 | 0.18 | 0.98 | 0.64 | 0.00 (Xtap0) | 0.18 Xasb |
-| ss -40 C 1.8 V | 3 | 0.71 | 0.71 | 0.74 | 0.82 | 1.41 | 1.15 | 0.41 | 0.41 | 0.18 | 0.18 | 0.98 | 0.64 | 0.00 (Xtap3) | 0.18 Xasb |
-| ss -40 C 1.8 V | 7 | 0.68 | 0.68 | 0.70 | 0.82 | 1.31 | 1.15 | 0.44 | 0.44 | 0.18 | 0.18 | 0.98 | 0.64 | 0.00 (Xtap7) | 0.18 Xasb |
-| ss -40 C 3.6 V | 0 | 2.54 | 2.54 | 2.57 | 2.62 | 3.28 | 2.95 | 0.38 | 0.38 | 0.18 | 0.18 | 2.78 | 0.64 | 0.00 (Xtap0) | 0.18 Xasb |
-| ss -40 C 3.6 V | 3 | 2.51 | 2.51 | 2.54 | 2.62 | 3.21 | 2.95 | 0.41 | 0.41 | 0.18 | 0.18 | 2.78 | 0.64 | 0.00 (Xtap3) | 0.18 Xasb |
-| ss -40 C 3.6 V | 7 | 2.48 | 2.48 | 2.50 | 2.62 | 3.11 | 2.95 | 0.44 | 0.44 | 0.18 | 0.18 | 2.78 | 0.64 | 0.00 (Xtap7) | 0.18 Xasb |
-| ff 125 C 1.8 V | 0 | 1.21 | 1.21 | 1.23 | 1.28 | 1.59 | 1.46 | 0.17 | 0.17 | 0.29 | 0.29 | 1.26 | 0.25 | 0.05 (Xtap0) | 0.17 Xpca |
-| ff 125 C 1.8 V | 3 | 1.20 | 1.20 | 1.21 | 1.28 | 1.52 | 1.46 | 0.18 | 0.18 | 0.29 | 0.29 | 1.26 | 0.25 | 0.04 (Xtap3) | 0.18 Xpca |
-| ff 125 C 1.8 V | 7 | 1.17 | 1.17 | 1.19 | 1.28 | 1.41 | 1.46 | 0.20 | 0.20 | 0.29 | 0.29 | 1.26 | 0.25 | 0.03 (Xtap7) | 0.20 Xpca |
-| ff 125 C 3.6 V | 0 | 3.01 | 3.01 | 3.03 | 3.08 | 3.39 | 3.26 | 0.17 | 0.17 | 0.29 | 0.29 | 3.06 | 0.25 | 0.05 (Xtap0) | 0.17 Xpcb |
-| ff 125 C 3.6 V | 3 | 3.00 | 3.00 | 3.01 | 3.08 | 3.32 | 3.26 | 0.18 | 0.18 | 0.29 | 0.29 | 3.06 | 0.25 | 0.04 (Xtap3) | 0.18 Xpcb |
-| ff 125 C 3.6 V | 7 | 2.97 | 2.97 | 2.99 | 3.08 | 3.21 | 3.26 | 0.21 | 0.21 | 0.29 | 0.29 | 3.06 | 0.25 | 0.03 (Xtap7) | 0.21 Xpcb |
-| tt 27 C 3.3 V | 0 | 2.44 | 2.44 | 2.47 | 2.51 | 3.03 | 2.78 | 0.28 | 0.28 | 0.22 | 0.22 | 2.60 | 0.48 | 0.01 (Xtap0) | 0.22 Xasb |
-| tt 27 C 3.3 V | 3 | 2.42 | 2.42 | 2.44 | 2.51 | 2.95 | 2.78 | 0.31 | 0.31 | 0.22 | 0.22 | 2.60 | 0.48 | 0.01 (Xtap3) | 0.22 Xasb |
-| tt 27 C 3.3 V | 7 | 2.39 | 2.39 | 2.41 | 2.51 | 2.85 | 2.78 | 0.34 | 0.34 | 0.22 | 0.22 | 2.60 | 0.48 | 0.01 (Xtap7) | 0.22 Xasb |
+| ss -40 C 1.8 V | 0 | 0.74 | 0.74 | 0.77 | 0.82 | 1.48 | 1.18 | 0.38 | 0.38 | 0.18 | 0.18 | 0.98 | 0.64 | 0.00 (Xtap0) | 0.18 Xasb |
+| ss -40 C 1.8 V | 3 | 0.71 | 0.71 | 0.74 | 0.82 | 1.41 | 1.18 | 0.41 | 0.41 | 0.18 | 0.18 | 0.98 | 0.64 | 0.00 (Xtap3) | 0.18 Xasb |
+| ss -40 C 1.8 V | 7 | 0.68 | 0.68 | 0.70 | 0.82 | 1.31 | 1.18 | 0.44 | 0.44 | 0.18 | 0.18 | 0.98 | 0.64 | 0.00 (Xtap7) | 0.18 Xasb |
+| ss -40 C 3.6 V | 0 | 2.54 | 2.54 | 2.57 | 2.62 | 3.28 | 2.98 | 0.38 | 0.38 | 0.18 | 0.18 | 2.78 | 0.64 | 0.00 (Xtap0) | 0.18 Xasb |
+| ss -40 C 3.6 V | 3 | 2.51 | 2.51 | 2.54 | 2.62 | 3.21 | 2.98 | 0.41 | 0.41 | 0.18 | 0.18 | 2.78 | 0.64 | 0.00 (Xtap3) | 0.18 Xasb |
+| ss -40 C 3.6 V | 7 | 2.48 | 2.48 | 2.50 | 2.62 | 3.11 | 2.98 | 0.44 | 0.44 | 0.18 | 0.18 | 2.78 | 0.64 | 0.00 (Xtap7) | 0.18 Xasb |
+| tt -40 C 1.8 V | 0 | 0.78 | 0.78 | 0.81 | 0.87 | 1.48 | 1.18 | 0.34 | 0.34 | 0.19 | 0.19 | 1.02 | 0.59 | 0.01 (Xtap0) | 0.19 Xasb |
+| tt -40 C 1.8 V | 3 | 0.76 | 0.76 | 0.78 | 0.87 | 1.41 | 1.18 | 0.36 | 0.36 | 0.19 | 0.19 | 1.02 | 0.59 | 0.00 (Xtap3) | 0.19 Xasb |
+| tt -40 C 1.8 V | 7 | 0.73 | 0.73 | 0.74 | 0.87 | 1.31 | 1.18 | 0.40 | 0.40 | 0.19 | 0.19 | 1.02 | 0.59 | 0.00 (Xtap7) | 0.19 Xasb |
+| tt -40 C 3.6 V | 0 | 2.58 | 2.58 | 2.61 | 2.67 | 3.28 | 2.98 | 0.34 | 0.34 | 0.19 | 0.19 | 2.82 | 0.59 | 0.01 (Xtap0) | 0.19 Xasb |
+| tt -40 C 3.6 V | 3 | 2.56 | 2.56 | 2.58 | 2.67 | 3.21 | 2.98 | 0.36 | 0.36 | 0.19 | 0.19 | 2.82 | 0.59 | 0.00 (Xtap3) | 0.19 Xasb |
+| tt -40 C 3.6 V | 7 | 2.52 | 2.52 | 2.54 | 2.67 | 3.11 | 2.98 | 0.40 | 0.40 | 0.19 | 0.19 | 2.82 | 0.59 | 0.00 (Xtap7) | 0.19 Xasb |
+| ff -40 C 1.8 V | 0 | 0.82 | 0.82 | 0.85 | 0.91 | 1.48 | 1.18 | 0.30 | 0.30 | 0.20 | 0.20 | 1.05 | 0.55 | 0.01 (Xtap0) | 0.20 Xasb |
+| ff -40 C 1.8 V | 3 | 0.80 | 0.80 | 0.82 | 0.91 | 1.41 | 1.18 | 0.32 | 0.32 | 0.20 | 0.20 | 1.05 | 0.55 | 0.01 (Xtap3) | 0.20 Xasb |
+| ff -40 C 1.8 V | 7 | 0.76 | 0.76 | 0.78 | 0.91 | 1.31 | 1.18 | 0.36 | 0.36 | 0.20 | 0.20 | 1.05 | 0.55 | 0.01 (Xtap7) | 0.20 Xasb |
+| ff -40 C 3.6 V | 0 | 2.62 | 2.62 | 2.65 | 2.71 | 3.28 | 2.98 | 0.30 | 0.30 | 0.20 | 0.20 | 2.85 | 0.55 | 0.01 (Xtap0) | 0.20 Xasb |
+| ff -40 C 3.6 V | 3 | 2.60 | 2.60 | 2.62 | 2.71 | 3.21 | 2.98 | 0.32 | 0.32 | 0.20 | 0.20 | 2.85 | 0.55 | 0.01 (Xtap3) | 0.20 Xasb |
+| ff -40 C 3.6 V | 7 | 2.56 | 2.56 | 2.58 | 2.71 | 3.11 | 2.98 | 0.36 | 0.36 | 0.20 | 0.20 | 2.85 | 0.55 | 0.01 (Xtap7) | 0.20 Xasb |
+| ff 125 C 1.8 V | 0 | 1.21 | 1.21 | 1.23 | 1.28 | 1.59 | 1.50 | 0.17 | 0.17 | 0.29 | 0.29 | 1.26 | 0.25 | 0.05 (Xtap0) | 0.17 Xpca |
+| ff 125 C 1.8 V | 3 | 1.20 | 1.20 | 1.21 | 1.28 | 1.52 | 1.50 | 0.18 | 0.18 | 0.29 | 0.29 | 1.26 | 0.25 | 0.04 (Xtap3) | 0.18 Xpca |
+| ff 125 C 1.8 V | 7 | 1.17 | 1.17 | 1.19 | 1.28 | 1.41 | 1.50 | 0.20 | 0.20 | 0.29 | 0.29 | 1.26 | 0.25 | 0.03 (Xtap7) | 0.20 Xpca |
+| ff 125 C 3.6 V | 0 | 3.01 | 3.01 | 3.03 | 3.08 | 3.39 | 3.30 | 0.17 | 0.17 | 0.29 | 0.29 | 3.06 | 0.25 | 0.05 (Xtap0) | 0.17 Xpcb |
+| ff 125 C 3.6 V | 3 | 3.00 | 3.00 | 3.01 | 3.08 | 3.32 | 3.30 | 0.18 | 0.18 | 0.29 | 0.29 | 3.06 | 0.25 | 0.04 (Xtap3) | 0.18 Xpcb |
+| ff 125 C 3.6 V | 7 | 2.97 | 2.97 | 2.99 | 3.08 | 3.21 | 3.30 | 0.21 | 0.21 | 0.29 | 0.29 | 3.06 | 0.25 | 0.03 (Xtap7) | 0.21 Xpcb |
+| tt 27 C 3.3 V | 0 | 2.44 | 2.44 | 2.47 | 2.51 | 3.03 | 2.81 | 0.28 | 0.28 | 0.22 | 0.22 | 2.60 | 0.48 | 0.01 (Xtap0) | 0.22 Xasb |
+| tt 27 C 3.3 V | 3 | 2.42 | 2.42 | 2.44 | 2.51 | 2.95 | 2.81 | 0.31 | 0.31 | 0.22 | 0.22 | 2.60 | 0.48 | 0.01 (Xtap3) | 0.22 Xasb |
+| tt 27 C 3.3 V | 7 | 2.39 | 2.39 | 2.41 | 2.51 | 2.85 | 2.81 | 0.34 | 0.34 | 0.22 | 0.22 | 2.60 | 0.48 | 0.01 (Xtap7) | 0.22 Xasb |
 
 ## Amplifier output range
 
@@ -54,6 +70,18 @@ Each node's distance to VDD and to VSS. PG is the CG amplifier output and fa the
 | ss -40 C 3.6 V | 0 | 0.64 | 2.96 | 3.42 | 0.18 | 3.28 | 0.32 | 3.11 | 0.49 | 0.18 fa to VSS |
 | ss -40 C 3.6 V | 3 | 0.64 | 2.96 | 3.42 | 0.18 | 3.21 | 0.39 | 3.11 | 0.49 | 0.18 fa to VSS |
 | ss -40 C 3.6 V | 7 | 0.64 | 2.96 | 3.42 | 0.18 | 3.11 | 0.49 | 3.11 | 0.49 | 0.18 fa to VSS |
+| tt -40 C 1.8 V | 0 | 0.59 | 1.21 | 1.61 | 0.19 | 1.48 | 0.32 | 1.34 | 0.46 | 0.19 fa to VSS |
+| tt -40 C 1.8 V | 3 | 0.59 | 1.21 | 1.61 | 0.19 | 1.41 | 0.39 | 1.34 | 0.46 | 0.19 fa to VSS |
+| tt -40 C 1.8 V | 7 | 0.59 | 1.21 | 1.61 | 0.19 | 1.31 | 0.49 | 1.34 | 0.46 | 0.19 fa to VSS |
+| tt -40 C 3.6 V | 0 | 0.59 | 3.01 | 3.41 | 0.19 | 3.28 | 0.32 | 3.14 | 0.46 | 0.19 fa to VSS |
+| tt -40 C 3.6 V | 3 | 0.59 | 3.01 | 3.41 | 0.19 | 3.21 | 0.39 | 3.14 | 0.46 | 0.19 fa to VSS |
+| tt -40 C 3.6 V | 7 | 0.59 | 3.01 | 3.41 | 0.19 | 3.11 | 0.49 | 3.14 | 0.46 | 0.19 fa to VSS |
+| ff -40 C 1.8 V | 0 | 0.55 | 1.25 | 1.60 | 0.20 | 1.48 | 0.32 | 1.38 | 0.42 | 0.20 fa to VSS |
+| ff -40 C 1.8 V | 3 | 0.55 | 1.25 | 1.60 | 0.20 | 1.41 | 0.39 | 1.38 | 0.42 | 0.20 fa to VSS |
+| ff -40 C 1.8 V | 7 | 0.55 | 1.25 | 1.60 | 0.20 | 1.31 | 0.49 | 1.38 | 0.42 | 0.20 fa to VSS |
+| ff -40 C 3.6 V | 0 | 0.55 | 3.05 | 3.40 | 0.20 | 3.28 | 0.32 | 3.18 | 0.42 | 0.20 fa to VSS |
+| ff -40 C 3.6 V | 3 | 0.55 | 3.05 | 3.40 | 0.20 | 3.21 | 0.39 | 3.18 | 0.42 | 0.20 fa to VSS |
+| ff -40 C 3.6 V | 7 | 0.55 | 3.05 | 3.40 | 0.20 | 3.11 | 0.49 | 3.18 | 0.42 | 0.20 fa to VSS |
 | ff 125 C 1.8 V | 0 | 0.25 | 1.55 | 1.51 | 0.29 | 1.59 | 0.21 | 1.66 | 0.14 FLAG | 0.14 d1 to VSS |
 | ff 125 C 1.8 V | 3 | 0.25 | 1.55 | 1.51 | 0.29 | 1.52 | 0.28 | 1.66 | 0.14 FLAG | 0.14 d1 to VSS |
 | ff 125 C 1.8 V | 7 | 0.25 | 1.55 | 1.51 | 0.29 | 1.41 | 0.39 | 1.66 | 0.14 FLAG | 0.14 d1 to VSS |
@@ -66,26 +94,38 @@ Each node's distance to VDD and to VSS. PG is the CG amplifier output and fa the
 
 ## Supply current
 
-IDD is the current drawn from VDD. The branch columns add the channel currents of Xpga and Xpgb (CG branches), Xatail, Xapta0, Xaptb0, Xabs, Xabc, Xabw and Xacf0 (CG amplifier and its bias), Xpgt (DVG tail) and Xdload (DVG second stage). The start-up column is IDD less those branches, so it holds the start-up circuit, detector, level shifters and every junction leakage, and Xsrep is its replica branch. The total is held to the typical budget at tt and to the worst-corner budget elsewhere.
+IDD is the current drawn from VDD. The branch columns add the channel currents of Xpga and Xpgb (CG branches), Xatail, Xapta0, Xaptb0, Xabs, Xabc, Xabw and Xacf0 (CG amplifier and its bias), Xpgt (DVG tail) and Xdload (DVG second stage). The start-up column is IDD less those branches, so it holds the start-up circuit, detector, level shifters and every junction leakage, and Xsrep is its replica branch. Xspull is the start-up's pull on PG, which must draw nothing in the running state: ON marks a pull above 10 pA, which the CG amplifier's input would then carry. The total is held to the typical budget at tt and to the worst-corner budget elsewhere.
 
-| Condition | Code | IDD (nA) | Total budget | CG branches | CG amplifier | DVG tail | DVG second stage | start-up and the rest | Xsrep |
-|---|---|---|---|---|---|---|---|---|---|
-| plan budget |  |  | 700 typical, 1200 worst | 200 | 150 | 100 | 100 | under 20 | within start-up |
-| ss -40 C 1.8 V | 0 | 459 | 1200 (worst) | 144 | 81 | 72 | 72 | 91 OVER | 3 |
-| ss -40 C 1.8 V | 3 | 459 | 1200 (worst) | 144 | 81 | 72 | 72 | 91 OVER | 3 |
-| ss -40 C 1.8 V | 7 | 459 | 1200 (worst) | 144 | 81 | 72 | 72 | 91 OVER | 3 |
-| ss -40 C 3.6 V | 0 | 465 | 1200 (worst) | 144 | 81 | 72 | 72 | 96 OVER | 3 |
-| ss -40 C 3.6 V | 3 | 465 | 1200 (worst) | 144 | 81 | 72 | 72 | 96 OVER | 3 |
-| ss -40 C 3.6 V | 7 | 465 | 1200 (worst) | 144 | 81 | 72 | 72 | 96 OVER | 3 |
-| ff 125 C 1.8 V | 0 | 860 | 1200 (worst) | 307 | 172 | 153 | 154 | 74 OVER | 7 |
-| ff 125 C 1.8 V | 3 | 859 | 1200 (worst) | 307 | 172 | 153 | 154 | 73 OVER | 7 |
-| ff 125 C 1.8 V | 7 | 859 | 1200 (worst) | 307 | 172 | 153 | 154 | 73 OVER | 7 |
-| ff 125 C 3.6 V | 0 | 867 | 1200 (worst) | 295 | 166 | 148 | 148 | 111 OVER | 7 |
-| ff 125 C 3.6 V | 3 | 866 | 1200 (worst) | 295 | 166 | 148 | 148 | 110 OVER | 7 |
-| ff 125 C 3.6 V | 7 | 865 | 1200 (worst) | 296 | 166 | 148 | 148 | 108 OVER | 7 |
-| tt 27 C 3.3 V | 0 | 587 | 700 (typical) | 199 | 112 | 100 | 100 | 77 OVER | 5 |
-| tt 27 C 3.3 V | 3 | 587 | 700 (typical) | 199 | 112 | 100 | 100 | 77 OVER | 5 |
-| tt 27 C 3.3 V | 7 | 587 | 700 (typical) | 199 | 112 | 100 | 100 | 77 OVER | 5 |
+| Condition | Code | IDD (nA) | Total budget | CG branches | CG amplifier | DVG tail | DVG second stage | start-up and the rest | Xsrep | Xspull (pA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| plan budget |  |  | 700 typical, 1200 worst | 200 | 150 | 100 | 100 | under 20 | within start-up | under 10 |
+| ss -40 C 1.8 V | 0 | 414 | 1200 (worst) | 144 | 81 | 72 | 72 | 46 OVER | 1 | 0.000 |
+| ss -40 C 1.8 V | 3 | 414 | 1200 (worst) | 144 | 81 | 72 | 72 | 46 OVER | 1 | 0.000 |
+| ss -40 C 1.8 V | 7 | 414 | 1200 (worst) | 144 | 81 | 72 | 72 | 46 OVER | 1 | 0.000 |
+| ss -40 C 3.6 V | 0 | 417 | 1200 (worst) | 144 | 81 | 72 | 72 | 49 OVER | 1 | 0.000 |
+| ss -40 C 3.6 V | 3 | 417 | 1200 (worst) | 144 | 81 | 72 | 72 | 49 OVER | 1 | 0.000 |
+| ss -40 C 3.6 V | 7 | 417 | 1200 (worst) | 144 | 81 | 72 | 72 | 49 OVER | 1 | 0.000 |
+| tt -40 C 1.8 V | 0 | 614 | 1200 (worst) | 179 | 100 | 90 | 90 | 156 OVER | 1 | 0.000 |
+| tt -40 C 1.8 V | 3 | 614 | 1200 (worst) | 179 | 100 | 90 | 90 | 156 OVER | 1 | 0.000 |
+| tt -40 C 1.8 V | 7 | 614 | 1200 (worst) | 179 | 100 | 90 | 90 | 156 OVER | 1 | 0.000 |
+| tt -40 C 3.6 V | 0 | 624 | 1200 (worst) | 179 | 100 | 90 | 90 | 166 OVER | 1 | 0.000 |
+| tt -40 C 3.6 V | 3 | 624 | 1200 (worst) | 179 | 100 | 90 | 90 | 166 OVER | 1 | 0.000 |
+| tt -40 C 3.6 V | 7 | 624 | 1200 (worst) | 179 | 100 | 90 | 90 | 166 OVER | 1 | 0.000 |
+| ff -40 C 1.8 V | 0 | 1066 | 1200 (worst) | 239 | 134 | 119 | 120 | 455 OVER | 2 | 0.000 |
+| ff -40 C 1.8 V | 3 | 1066 | 1200 (worst) | 239 | 134 | 119 | 120 | 455 OVER | 2 | 0.000 |
+| ff -40 C 1.8 V | 7 | 1066 | 1200 (worst) | 239 | 134 | 119 | 120 | 455 OVER | 2 | 0.000 |
+| ff -40 C 3.6 V | 0 | 1092 | 1200 (worst) | 239 | 134 | 119 | 119 | 481 OVER | 2 | 0.000 |
+| ff -40 C 3.6 V | 3 | 1092 | 1200 (worst) | 239 | 134 | 119 | 119 | 481 OVER | 2 | 0.000 |
+| ff -40 C 3.6 V | 7 | 1092 | 1200 (worst) | 239 | 134 | 119 | 119 | 481 OVER | 2 | 0.000 |
+| ff 125 C 1.8 V | 0 | 825 | 1200 (worst) | 307 | 172 | 153 | 154 | 39 OVER | 2 | 2.70 |
+| ff 125 C 1.8 V | 3 | 825 | 1200 (worst) | 307 | 172 | 153 | 154 | 39 OVER | 2 | 2.70 |
+| ff 125 C 1.8 V | 7 | 825 | 1200 (worst) | 307 | 172 | 153 | 154 | 39 OVER | 2 | 2.70 |
+| ff 125 C 3.6 V | 0 | 831 | 1200 (worst) | 295 | 166 | 148 | 148 | 75 OVER | 2 | 2.74 |
+| ff 125 C 3.6 V | 3 | 830 | 1200 (worst) | 295 | 166 | 148 | 148 | 74 OVER | 2 | 2.74 |
+| ff 125 C 3.6 V | 7 | 829 | 1200 (worst) | 296 | 166 | 148 | 148 | 72 OVER | 2 | 2.74 |
+| tt 27 C 3.3 V | 0 | 546 | 700 (typical) | 199 | 112 | 100 | 100 | 36 OVER | 2 | 0.002 |
+| tt 27 C 3.3 V | 3 | 546 | 700 (typical) | 199 | 112 | 100 | 100 | 36 OVER | 2 | 0.002 |
+| tt 27 C 3.3 V | 7 | 546 | 700 (typical) | 199 | 112 | 100 | 100 | 36 OVER | 2 | 0.002 |
 
 ## VOUT1 leakage at ff 125 C
 

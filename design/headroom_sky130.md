@@ -14,11 +14,15 @@ The least current-source VDS, the least amplifier output distance to a rail and 
 
 | Corner | Least VDS (V) | Device and code | Least output distance (V) | Node and code | Highest IDD (nA) | Codes without an operating point |
 |---|---|---|---|---|---|---|
-| ss -40 C 1.8 V | 0.19 | Xasb, code 0 | 0.19 | fa to VSS, code 0 | 595, code 0 | none |
-| ss -40 C 3.6 V | 0.18 | Xasb, code 0 | 0.19 | fa to VSS, code 0 | 704, code 7 | none |
-| ff 125 C 1.8 V | 0.27 | Xasb, code 0 | 0.19 | VOUT2 to VSS, code 0 | 491, code 0 | none |
-| ff 125 C 3.6 V | 0.27 | Xasb, code 0 | 0.19 | VOUT2 to VSS, code 0 | 492, code 0 | none |
-| tt 27 C 3.3 V | 0.23 | Xasb, code 0 | 0.23 | fa to VSS, code 0 | 552, code 0 | none |
+| ss -40 C 1.8 V | 0.19 | Xasb, code 0 | 0.19 | fa to VSS, code 0 | 591, code 0 | none |
+| ss -40 C 3.6 V | 0.19 | Xasb, code 0 | 0.19 | fa to VSS, code 0 | 588, code 0 | none |
+| tt -40 C 1.8 V | 0.18 | Xasb, code 0 | 0.18 | fa to VSS, code 0 | 587, code 0 | none |
+| tt -40 C 3.6 V | 0.18 | Xasb, code 0 | 0.18 | fa to VSS, code 0 | 585, code 0 | none |
+| ff -40 C 1.8 V | 0.18 | Xasb, code 0 | 0.18 | fa to VSS, code 0 | 584, code 0 | none |
+| ff -40 C 3.6 V | 0.18 | Xasb, code 0 | 0.18 | fa to VSS, code 0 | 583, code 0 | none |
+| ff 125 C 1.8 V | 0.27 | Xasb, code 0 | 0.19 | VOUT2 to VSS, code 0 | 487, code 0 | none |
+| ff 125 C 3.6 V | 0.27 | Xasb, code 0 | 0.19 | VOUT2 to VSS, code 0 | 488, code 0 | none |
+| tt 27 C 3.3 V | 0.23 | Xasb, code 0 | 0.23 | fa to VSS, code 0 | 547, code 0 | none |
 
 ## Current-source headroom
 
@@ -26,21 +30,33 @@ Each device column is the source-to-drain voltage magnitude of that current sour
 
 | Condition | Code | Xpga | Xpgb | Xpgt | Xatail | Xdload | Xsrep | Xpca | Xpcb | Xasa | Xasb | Xanca | Xapta | Tap switch drop | Least |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss -40 C 1.8 V | 0 | 0.41 | 0.41 | 0.38 | 0.50 | 1.46 | 1.10 | 0.66 | 0.66 | 0.19 | 0.19 | 0.61 | 1.01 | 0.01 (Xtap0) | 0.19 Xasb |
-| ss -40 C 1.8 V | 3 | 0.39 | 0.39 | 0.35 | 0.50 | 1.38 | 1.10 | 0.68 | 0.68 | 0.19 | 0.19 | 0.61 | 1.01 | 0.01 (Xtap3) | 0.19 Xasb |
-| ss -40 C 1.8 V | 7 | 0.36 | 0.36 | 0.31 | 0.50 | 1.28 | 1.10 | 0.71 | 0.71 | 0.19 | 0.19 | 0.61 | 1.01 | 0.01 (Xtap7) | 0.19 Xasb |
-| ss -40 C 3.6 V | 0 | 2.20 | 2.20 | 2.17 | 2.30 | 3.25 | 2.90 | 0.66 | 0.65 | 0.19 | 0.18 | 2.41 | 1.00 | 0.01 (Xtap0) | 0.18 Xasb |
-| ss -40 C 3.6 V | 3 | 2.18 | 2.18 | 2.14 | 2.30 | 3.18 | 2.90 | 0.68 | 0.68 | 0.19 | 0.18 | 2.41 | 1.00 | 0.01 (Xtap3) | 0.18 Xasb |
-| ss -40 C 3.6 V | 7 | 2.15 | 2.15 | 2.10 | 2.30 | 3.07 | 2.90 | 0.72 | 0.71 | 0.19 | 0.18 | 2.41 | 1.00 | 0.01 (Xtap7) | 0.18 Xasb |
-| ff 125 C 1.8 V | 0 | 1.08 | 1.08 | 1.01 | 1.15 | 1.61 | 1.50 | 0.34 | 0.34 | 0.27 | 0.27 | 1.01 | 0.52 | 0.04 (Xtap0) | 0.27 Xasb |
-| ff 125 C 1.8 V | 3 | 1.07 | 1.07 | 0.99 | 1.15 | 1.54 | 1.50 | 0.35 | 0.35 | 0.27 | 0.27 | 1.01 | 0.52 | 0.03 (Xtap3) | 0.27 Xasb |
-| ff 125 C 1.8 V | 7 | 1.05 | 1.05 | 0.96 | 1.15 | 1.44 | 1.50 | 0.37 | 0.37 | 0.27 | 0.27 | 1.01 | 0.52 | 0.02 (Xtap7) | 0.27 Xasb |
-| ff 125 C 3.6 V | 0 | 2.88 | 2.88 | 2.81 | 2.95 | 3.41 | 3.30 | 0.34 | 0.34 | 0.27 | 0.27 | 2.81 | 0.51 | 0.04 (Xtap0) | 0.27 Xasb |
-| ff 125 C 3.6 V | 3 | 2.87 | 2.87 | 2.79 | 2.95 | 3.34 | 3.30 | 0.35 | 0.35 | 0.27 | 0.27 | 2.81 | 0.51 | 0.03 (Xtap3) | 0.27 Xasb |
-| ff 125 C 3.6 V | 7 | 2.85 | 2.85 | 2.76 | 2.95 | 3.24 | 3.30 | 0.37 | 0.37 | 0.27 | 0.27 | 2.81 | 0.51 | 0.02 (Xtap7) | 0.27 Xasb |
-| tt 27 C 3.3 V | 0 | 2.20 | 2.20 | 2.15 | 2.27 | 3.02 | 2.76 | 0.51 | 0.51 | 0.23 | 0.23 | 2.28 | 0.80 | 0.01 (Xtap0) | 0.23 Xasb |
-| tt 27 C 3.3 V | 3 | 2.18 | 2.18 | 2.12 | 2.27 | 2.94 | 2.76 | 0.53 | 0.53 | 0.23 | 0.23 | 2.28 | 0.80 | 0.01 (Xtap3) | 0.23 Xasb |
-| tt 27 C 3.3 V | 7 | 2.15 | 2.15 | 2.08 | 2.27 | 2.84 | 2.76 | 0.55 | 0.55 | 0.23 | 0.23 | 2.28 | 0.80 | 0.01 (Xtap7) | 0.23 Xasb |
+| ss -40 C 1.8 V | 0 | 0.41 | 0.41 | 0.38 | 0.50 | 1.46 | 1.12 | 0.66 | 0.66 | 0.19 | 0.19 | 0.61 | 1.01 | 0.01 (Xtap0) | 0.19 Xasb |
+| ss -40 C 1.8 V | 3 | 0.39 | 0.39 | 0.35 | 0.50 | 1.38 | 1.12 | 0.68 | 0.68 | 0.19 | 0.19 | 0.61 | 1.01 | 0.01 (Xtap3) | 0.19 Xasb |
+| ss -40 C 1.8 V | 7 | 0.36 | 0.36 | 0.31 | 0.50 | 1.28 | 1.12 | 0.71 | 0.71 | 0.19 | 0.19 | 0.61 | 1.01 | 0.01 (Xtap7) | 0.19 Xasb |
+| ss -40 C 3.6 V | 0 | 2.21 | 2.21 | 2.18 | 2.30 | 3.26 | 2.92 | 0.66 | 0.66 | 0.19 | 0.19 | 2.41 | 1.00 | 0.01 (Xtap0) | 0.19 Xasb |
+| ss -40 C 3.6 V | 3 | 2.19 | 2.19 | 2.15 | 2.30 | 3.18 | 2.92 | 0.68 | 0.68 | 0.19 | 0.19 | 2.41 | 1.00 | 0.01 (Xtap3) | 0.19 Xasb |
+| ss -40 C 3.6 V | 7 | 2.16 | 2.16 | 2.11 | 2.30 | 3.08 | 2.92 | 0.71 | 0.71 | 0.19 | 0.19 | 2.41 | 1.00 | 0.01 (Xtap7) | 0.19 Xasb |
+| tt -40 C 1.8 V | 0 | 0.46 | 0.46 | 0.43 | 0.55 | 1.46 | 1.12 | 0.61 | 0.61 | 0.18 | 0.18 | 0.65 | 0.96 | 0.01 (Xtap0) | 0.18 Xasb |
+| tt -40 C 1.8 V | 3 | 0.44 | 0.44 | 0.40 | 0.55 | 1.38 | 1.12 | 0.63 | 0.63 | 0.18 | 0.18 | 0.65 | 0.96 | 0.01 (Xtap3) | 0.18 Xasb |
+| tt -40 C 1.8 V | 7 | 0.41 | 0.41 | 0.36 | 0.55 | 1.28 | 1.12 | 0.66 | 0.66 | 0.18 | 0.18 | 0.65 | 0.96 | 0.01 (Xtap7) | 0.18 Xasb |
+| tt -40 C 3.6 V | 0 | 2.26 | 2.26 | 2.23 | 2.35 | 3.26 | 2.92 | 0.61 | 0.61 | 0.18 | 0.18 | 2.46 | 0.96 | 0.01 (Xtap0) | 0.18 Xasb |
+| tt -40 C 3.6 V | 3 | 2.24 | 2.24 | 2.20 | 2.35 | 3.18 | 2.92 | 0.63 | 0.63 | 0.18 | 0.18 | 2.46 | 0.96 | 0.01 (Xtap3) | 0.18 Xasb |
+| tt -40 C 3.6 V | 7 | 2.21 | 2.21 | 2.15 | 2.35 | 3.08 | 2.92 | 0.66 | 0.66 | 0.18 | 0.18 | 2.46 | 0.96 | 0.01 (Xtap7) | 0.18 Xasb |
+| ff -40 C 1.8 V | 0 | 0.51 | 0.51 | 0.47 | 0.59 | 1.46 | 1.12 | 0.55 | 0.55 | 0.18 | 0.18 | 0.70 | 0.92 | 0.01 (Xtap0) | 0.18 Xasb |
+| ff -40 C 1.8 V | 3 | 0.49 | 0.49 | 0.44 | 0.59 | 1.38 | 1.12 | 0.58 | 0.58 | 0.18 | 0.18 | 0.70 | 0.92 | 0.01 (Xtap3) | 0.18 Xasb |
+| ff -40 C 1.8 V | 7 | 0.46 | 0.46 | 0.40 | 0.59 | 1.28 | 1.12 | 0.60 | 0.60 | 0.18 | 0.18 | 0.70 | 0.92 | 0.00 (Xtap7) | 0.18 Xasb |
+| ff -40 C 3.6 V | 0 | 2.31 | 2.31 | 2.27 | 2.39 | 3.26 | 2.92 | 0.55 | 0.55 | 0.18 | 0.18 | 2.50 | 0.92 | 0.01 (Xtap0) | 0.18 Xasb |
+| ff -40 C 3.6 V | 3 | 2.29 | 2.29 | 2.24 | 2.39 | 3.18 | 2.92 | 0.58 | 0.58 | 0.18 | 0.18 | 2.50 | 0.92 | 0.01 (Xtap3) | 0.18 Xasb |
+| ff -40 C 3.6 V | 7 | 2.26 | 2.26 | 2.20 | 2.39 | 3.08 | 2.92 | 0.61 | 0.61 | 0.18 | 0.18 | 2.50 | 0.92 | 0.00 (Xtap7) | 0.18 Xasb |
+| ff 125 C 1.8 V | 0 | 1.08 | 1.08 | 1.01 | 1.15 | 1.61 | 1.54 | 0.34 | 0.34 | 0.27 | 0.27 | 1.01 | 0.52 | 0.04 (Xtap0) | 0.27 Xasb |
+| ff 125 C 1.8 V | 3 | 1.07 | 1.07 | 0.99 | 1.15 | 1.54 | 1.54 | 0.35 | 0.35 | 0.27 | 0.27 | 1.01 | 0.52 | 0.03 (Xtap3) | 0.27 Xasb |
+| ff 125 C 1.8 V | 7 | 1.05 | 1.05 | 0.96 | 1.15 | 1.44 | 1.54 | 0.37 | 0.37 | 0.27 | 0.27 | 1.01 | 0.52 | 0.02 (Xtap7) | 0.27 Xasb |
+| ff 125 C 3.6 V | 0 | 2.88 | 2.88 | 2.81 | 2.95 | 3.41 | 3.34 | 0.34 | 0.34 | 0.27 | 0.27 | 2.81 | 0.51 | 0.04 (Xtap0) | 0.27 Xasb |
+| ff 125 C 3.6 V | 3 | 2.87 | 2.87 | 2.79 | 2.95 | 3.34 | 3.34 | 0.35 | 0.35 | 0.27 | 0.27 | 2.81 | 0.51 | 0.03 (Xtap3) | 0.27 Xasb |
+| ff 125 C 3.6 V | 7 | 2.85 | 2.85 | 2.76 | 2.95 | 3.24 | 3.34 | 0.37 | 0.37 | 0.27 | 0.27 | 2.81 | 0.51 | 0.02 (Xtap7) | 0.27 Xasb |
+| tt 27 C 3.3 V | 0 | 2.20 | 2.20 | 2.15 | 2.27 | 3.02 | 2.79 | 0.51 | 0.51 | 0.23 | 0.23 | 2.28 | 0.80 | 0.01 (Xtap0) | 0.23 Xasb |
+| tt 27 C 3.3 V | 3 | 2.18 | 2.18 | 2.12 | 2.27 | 2.94 | 2.79 | 0.53 | 0.53 | 0.23 | 0.23 | 2.28 | 0.80 | 0.01 (Xtap3) | 0.23 Xasb |
+| tt 27 C 3.3 V | 7 | 2.15 | 2.15 | 2.08 | 2.27 | 2.84 | 2.79 | 0.55 | 0.55 | 0.23 | 0.23 | 2.28 | 0.80 | 0.01 (Xtap7) | 0.23 Xasb |
 
 ## Amplifier output range
 
@@ -51,9 +67,21 @@ Each node's distance to VDD and to VSS. PG is the CG amplifier output and fa the
 | ss -40 C 1.8 V | 0 | 1.01 | 0.79 | 1.61 | 0.19 | 1.46 | 0.34 | 1.13 | 0.67 | 0.19 fa to VSS |
 | ss -40 C 1.8 V | 3 | 1.01 | 0.79 | 1.61 | 0.19 | 1.38 | 0.42 | 1.13 | 0.67 | 0.19 fa to VSS |
 | ss -40 C 1.8 V | 7 | 1.01 | 0.79 | 1.61 | 0.19 | 1.28 | 0.52 | 1.13 | 0.67 | 0.19 fa to VSS |
-| ss -40 C 3.6 V | 0 | 1.00 | 2.60 | 3.41 | 0.19 | 3.25 | 0.35 | 2.93 | 0.67 | 0.19 fa to VSS |
+| ss -40 C 3.6 V | 0 | 1.00 | 2.60 | 3.41 | 0.19 | 3.26 | 0.34 | 2.93 | 0.67 | 0.19 fa to VSS |
 | ss -40 C 3.6 V | 3 | 1.00 | 2.60 | 3.41 | 0.19 | 3.18 | 0.42 | 2.93 | 0.67 | 0.19 fa to VSS |
-| ss -40 C 3.6 V | 7 | 1.00 | 2.60 | 3.41 | 0.19 | 3.07 | 0.53 | 2.93 | 0.67 | 0.19 fa to VSS |
+| ss -40 C 3.6 V | 7 | 1.00 | 2.60 | 3.41 | 0.19 | 3.08 | 0.52 | 2.93 | 0.67 | 0.19 fa to VSS |
+| tt -40 C 1.8 V | 0 | 0.96 | 0.84 | 1.62 | 0.18 | 1.46 | 0.34 | 1.15 | 0.65 | 0.18 fa to VSS |
+| tt -40 C 1.8 V | 3 | 0.96 | 0.84 | 1.62 | 0.18 | 1.38 | 0.42 | 1.15 | 0.65 | 0.18 fa to VSS |
+| tt -40 C 1.8 V | 7 | 0.96 | 0.84 | 1.62 | 0.18 | 1.28 | 0.52 | 1.15 | 0.65 | 0.18 fa to VSS |
+| tt -40 C 3.6 V | 0 | 0.96 | 2.64 | 3.42 | 0.18 | 3.26 | 0.34 | 2.95 | 0.65 | 0.18 fa to VSS |
+| tt -40 C 3.6 V | 3 | 0.96 | 2.64 | 3.42 | 0.18 | 3.18 | 0.42 | 2.95 | 0.65 | 0.18 fa to VSS |
+| tt -40 C 3.6 V | 7 | 0.96 | 2.64 | 3.42 | 0.18 | 3.08 | 0.52 | 2.96 | 0.64 | 0.18 fa to VSS |
+| ff -40 C 1.8 V | 0 | 0.92 | 0.88 | 1.62 | 0.18 | 1.46 | 0.34 | 1.17 | 0.63 | 0.18 fa to VSS |
+| ff -40 C 1.8 V | 3 | 0.92 | 0.88 | 1.62 | 0.18 | 1.38 | 0.42 | 1.18 | 0.62 | 0.18 fa to VSS |
+| ff -40 C 1.8 V | 7 | 0.92 | 0.88 | 1.62 | 0.18 | 1.28 | 0.52 | 1.18 | 0.62 | 0.18 fa to VSS |
+| ff -40 C 3.6 V | 0 | 0.92 | 2.68 | 3.42 | 0.18 | 3.26 | 0.34 | 2.98 | 0.62 | 0.18 fa to VSS |
+| ff -40 C 3.6 V | 3 | 0.92 | 2.68 | 3.42 | 0.18 | 3.18 | 0.42 | 2.98 | 0.62 | 0.18 fa to VSS |
+| ff -40 C 3.6 V | 7 | 0.92 | 2.68 | 3.42 | 0.18 | 3.08 | 0.52 | 2.98 | 0.62 | 0.18 fa to VSS |
 | ff 125 C 1.8 V | 0 | 0.52 | 1.28 | 1.53 | 0.27 | 1.61 | 0.19 | 1.56 | 0.24 | 0.19 VOUT2 to VSS |
 | ff 125 C 1.8 V | 3 | 0.52 | 1.28 | 1.53 | 0.27 | 1.54 | 0.26 | 1.56 | 0.24 | 0.24 d1 to VSS |
 | ff 125 C 1.8 V | 7 | 0.52 | 1.28 | 1.53 | 0.27 | 1.44 | 0.36 | 1.56 | 0.24 | 0.24 d1 to VSS |
@@ -66,26 +94,38 @@ Each node's distance to VDD and to VSS. PG is the CG amplifier output and fa the
 
 ## Supply current
 
-IDD is the current drawn from VDD. The branch columns add the channel currents of Xpga and Xpgb (CG branches), Xatail, Xapta0, Xaptb0, Xabs, Xabc, Xabw and Xacf0 (CG amplifier and its bias), Xpgt (DVG tail) and Xdload (DVG second stage). The start-up column is IDD less those branches, so it holds the start-up circuit, detector, level shifters and every junction leakage, and Xsrep is its replica branch. The total is held to the typical budget at tt and to the worst-corner budget elsewhere.
+IDD is the current drawn from VDD. The branch columns add the channel currents of Xpga and Xpgb (CG branches), Xatail, Xapta0, Xaptb0, Xabs, Xabc, Xabw and Xacf0 (CG amplifier and its bias), Xpgt (DVG tail) and Xdload (DVG second stage). The start-up column is IDD less those branches, so it holds the start-up circuit, detector, level shifters and every junction leakage, and Xsrep is its replica branch. Xspull is the start-up's pull on PG, which must draw nothing in the running state: ON marks a pull above 10 pA, which the CG amplifier's input would then carry. The total is held to the typical budget at tt and to the worst-corner budget elsewhere.
 
-| Condition | Code | IDD (nA) | Total budget | CG branches | CG amplifier | DVG tail | DVG second stage | start-up and the rest | Xsrep |
-|---|---|---|---|---|---|---|---|---|---|
-| plan budget |  |  | 700 typical, 1200 worst | 200 | 150 | 100 | 100 | under 20 | within start-up |
-| ss -40 C 1.8 V | 0 | 595 | 1200 (worst) | 214 | 147 | 107 | 118 | 9 | 6 |
-| ss -40 C 1.8 V | 3 | 595 | 1200 (worst) | 214 | 148 | 107 | 118 | 9 | 6 |
-| ss -40 C 1.8 V | 7 | 595 | 1200 (worst) | 214 | 148 | 107 | 117 | 9 | 6 |
-| ss -40 C 3.6 V | 0 | 701 | 1200 (worst) | 228 | 160 | 114 | 124 | 75 OVER | 6 |
-| ss -40 C 3.6 V | 3 | 702 | 1200 (worst) | 228 | 160 | 114 | 124 | 76 OVER | 6 |
-| ss -40 C 3.6 V | 7 | 704 | 1200 (worst) | 229 | 161 | 114 | 123 | 78 OVER | 6 |
-| ff 125 C 1.8 V | 0 | 491 | 1200 (worst) | 182 | 116 | 91 | 94 | 8 | 5 |
-| ff 125 C 1.8 V | 3 | 491 | 1200 (worst) | 182 | 116 | 91 | 94 | 8 | 5 |
-| ff 125 C 1.8 V | 7 | 491 | 1200 (worst) | 182 | 117 | 91 | 93 | 8 | 5 |
-| ff 125 C 3.6 V | 0 | 492 | 1200 (worst) | 182 | 116 | 91 | 94 | 9 | 5 |
-| ff 125 C 3.6 V | 3 | 492 | 1200 (worst) | 182 | 117 | 91 | 93 | 9 | 5 |
-| ff 125 C 3.6 V | 7 | 492 | 1200 (worst) | 182 | 117 | 91 | 93 | 9 | 5 |
-| tt 27 C 3.3 V | 0 | 552 | 700 (typical) | 202 | 133 | 101 | 107 | 9 | 5 |
-| tt 27 C 3.3 V | 3 | 552 | 700 (typical) | 202 | 133 | 101 | 106 | 9 | 5 |
-| tt 27 C 3.3 V | 7 | 551 | 700 (typical) | 202 | 134 | 101 | 106 | 9 | 5 |
+| Condition | Code | IDD (nA) | Total budget | CG branches | CG amplifier | DVG tail | DVG second stage | start-up and the rest | Xsrep | Xspull (pA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| plan budget |  |  | 700 typical, 1200 worst | 200 | 150 | 100 | 100 | under 20 | within start-up | under 10 |
+| ss -40 C 1.8 V | 0 | 591 | 1200 (worst) | 214 | 147 | 107 | 118 | 4 | 2 | 0.000 |
+| ss -40 C 1.8 V | 3 | 590 | 1200 (worst) | 214 | 148 | 107 | 118 | 4 | 2 | 0.000 |
+| ss -40 C 1.8 V | 7 | 590 | 1200 (worst) | 214 | 148 | 107 | 117 | 4 | 2 | 0.000 |
+| ss -40 C 3.6 V | 0 | 588 | 1200 (worst) | 214 | 146 | 107 | 116 | 4 | 2 | 0.000 |
+| ss -40 C 3.6 V | 3 | 588 | 1200 (worst) | 214 | 147 | 107 | 116 | 4 | 2 | 0.000 |
+| ss -40 C 3.6 V | 7 | 588 | 1200 (worst) | 214 | 147 | 107 | 115 | 4 | 2 | 0.000 |
+| tt -40 C 1.8 V | 0 | 587 | 1200 (worst) | 214 | 144 | 107 | 118 | 5 | 2 | 0.000 |
+| tt -40 C 1.8 V | 3 | 587 | 1200 (worst) | 214 | 144 | 107 | 117 | 5 | 2 | 0.000 |
+| tt -40 C 1.8 V | 7 | 586 | 1200 (worst) | 214 | 145 | 106 | 117 | 5 | 2 | 0.000 |
+| tt -40 C 3.6 V | 0 | 585 | 1200 (worst) | 214 | 143 | 107 | 116 | 5 | 2 | 0.000 |
+| tt -40 C 3.6 V | 3 | 585 | 1200 (worst) | 214 | 143 | 107 | 115 | 5 | 2 | 0.000 |
+| tt -40 C 3.6 V | 7 | 584 | 1200 (worst) | 214 | 144 | 107 | 115 | 5 | 2 | 0.000 |
+| ff -40 C 1.8 V | 0 | 584 | 1200 (worst) | 214 | 141 | 107 | 117 | 6 | 2 | 0.000 |
+| ff -40 C 1.8 V | 3 | 584 | 1200 (worst) | 214 | 141 | 106 | 116 | 6 | 2 | 0.000 |
+| ff -40 C 1.8 V | 7 | 583 | 1200 (worst) | 214 | 141 | 106 | 116 | 6 | 2 | 0.000 |
+| ff -40 C 3.6 V | 0 | 583 | 1200 (worst) | 214 | 140 | 107 | 115 | 7 | 2 | 0.000 |
+| ff -40 C 3.6 V | 3 | 582 | 1200 (worst) | 214 | 140 | 107 | 115 | 7 | 2 | 0.000 |
+| ff -40 C 3.6 V | 7 | 582 | 1200 (worst) | 214 | 141 | 106 | 114 | 7 | 2 | 0.000 |
+| ff 125 C 1.8 V | 0 | 487 | 1200 (worst) | 182 | 116 | 91 | 94 | 4 | 2 | 0.069 |
+| ff 125 C 1.8 V | 3 | 487 | 1200 (worst) | 182 | 116 | 91 | 94 | 4 | 2 | 0.069 |
+| ff 125 C 1.8 V | 7 | 487 | 1200 (worst) | 182 | 117 | 91 | 93 | 4 | 2 | 0.069 |
+| ff 125 C 3.6 V | 0 | 488 | 1200 (worst) | 182 | 116 | 91 | 94 | 5 | 2 | 0.074 |
+| ff 125 C 3.6 V | 3 | 488 | 1200 (worst) | 182 | 117 | 91 | 93 | 5 | 2 | 0.074 |
+| ff 125 C 3.6 V | 7 | 487 | 1200 (worst) | 182 | 117 | 91 | 93 | 5 | 2 | 0.074 |
+| tt 27 C 3.3 V | 0 | 547 | 700 (typical) | 202 | 133 | 101 | 107 | 5 | 2 | 0.000 |
+| tt 27 C 3.3 V | 3 | 547 | 700 (typical) | 202 | 133 | 101 | 106 | 5 | 2 | 0.000 |
+| tt 27 C 3.3 V | 7 | 547 | 700 (typical) | 202 | 134 | 101 | 106 | 5 | 2 | 0.000 |
 
 ## VOUT1 leakage at ff 125 C
 

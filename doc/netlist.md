@@ -27,7 +27,7 @@ The select lines are at VDD level. The decoder, the level shifters and the VDDD-
 
 Each CG branch is a PG-mirror pMOS from VDD with a pMOS cascode below it. Branch A holds Q1 beside R1A and R1B, and branch B holds R2 and the eight Q2 units beside its own R1A and R1B, all as strings of unit resistors. The cascode gates sit at cb, the source of an nMOS follower whose gate is the DVG tail's drain (Xacf, with a sink Xacs biased from nbw). The follower's VGS and the cascodes' VSG roughly cancel, so the PG mirror drains sit within about 0.02 V (SG13G2) to 0.1 V (SKY130) of the tail's drain at every corner, and the tail carries the branch current within 0.03% on SG13G2 and within 0.4% on SKY130 from -40 to 125 C. The thick pMOS of both kits loses current with lower VDS in weak inversion, which is why the drains are matched (design review DR-9). A 4 pF MIM capacitor holds cb at VSS while VDD rises and the follower carries nothing, so that the branches conduct as soon as PG falls.
 
-The CG amplifier is a folded cascode with its output at PG. The input pair (Xapa on VOUT1, Xapb on tb) has a tail copied from PG at 0.8 of IREF. Its drains fold into two nMOS sink stacks (Xasa, Xasb, gate nbs), and two nMOS cascodes (Xanca, Xancb, gate nbc) carry the difference up to a pMOS mirror: Xaptb is the diode at yb and Xapta drives PG. Every bias (nbs, nbc, nbw) is a PG copy into a diode, so the amplifier's currents scale with IREF. On SKY130 each sink carries 0.524 of IREF and the folded branch 0.124. On SG13G2 the sinks carry 0.45 and the folded branch 0.05, because at 125 C and 3.6 V each nMOS cascode, with about 3.1 V across it, leaks an impact-ionisation current to its bulk that grows with its own current (gds 5.4e-10 S against 4.7e-11 S at 1.8 V). With an eighth of the input current in the folded branch the DC gain at ff, 125 C, 3.6 V rose from 62.2 dB to 73.6 dB. The CG loop's only compensation is 2 pF of MIM from PG to VDD, beside the PG mirror's gates (three branches, the amplifier tail and the DVG load, about 20 pF in all). No capacitor joins PG to an amplifier node, so PG follows VDD during a ramp (loop review LR-1).
+The CG amplifier is a folded cascode with its output at PG. The input pair (Xapa on VOUT1, Xapb on tb) has a tail copied from PG at 0.8 of IREF. Its drains fold into two nMOS sink stacks (Xasa, Xasb, gate nbs), and two nMOS cascodes (Xanca, Xancb, gate nbc) carry the difference up to a pMOS mirror: Xaptb is the diode at yb and Xapta drives PG. Every bias (nbs, nbc, nbw) is a PG copy into a diode, so the amplifier's currents scale with IREF. On SKY130 each sink carries 0.524 of IREF and the folded branch 0.124. On SG13G2 the sinks carry 0.45 and the folded branch 0.05, because at 125 C and 3.6 V each nMOS cascode, with about 3.1 V across it, leaks an impact-ionisation current to its bulk that grows with its own current (gds 5.4e-10 S against 4.7e-11 S at 1.8 V). With an eighth of the input current in the folded branch the DC gain at ff, 125 C, 3.6 V rose from 62.2 dB to 74.0 dB. The CG loop's only compensation is 2 pF of MIM from PG to VDD, beside the PG mirror's gates (three branches, the amplifier tail and the DVG load, about 20 pF in all). No capacitor joins PG to an amplifier node, so PG follows VDD during a ramp (loop review LR-1).
 
 ### Differential voltage generator
 
@@ -42,10 +42,11 @@ The netlist departs from the plan's circuit in these points:
 - SG13G2 runs its folded branch at 0.05 of IREF, SKY130 at 0.124.
 - The DVG output device is two copies of the DVG mirror's device, and its compensation is 8 pF with a zero resistor of 20 units.
 - K1 is the whole of M1 at every code (65 units on SKY130, 64 on SG13G2), where the plan lets the sizing pick K1 and K2 per code. The M1 elements keep their switches, and s1 is high at every code. An M1 element that a code change joined to VOUT1 brought its parked gate charge onto the CG amplifier's input, and at ss, -40 C the core did not recover.
+- The start-up has neither the plan's designed offset at the CG input nor its seeded bias. Its comparator weighs Q1's node against a replica unit fed by two PG-mirror fingers, with the replica's sense device twice as wide, where the plan asks a PG copy of about 1/7 of a branch plus a seed (Start-up and power-down). The startup bench shows that it does not serve yet (Start-up).
 
 ### Start-up and power-down
 
-A PG-mirror replica of 1/21 of a branch feeds one more bipolar unit. Two nMOS compare the node of Q1 with the replica's node, the replica side being twice as wide, and a pMOS mirror turns their difference into the node sn. While Q1 carries less than about 2.6 times the replica current (about 12% of IREF, where Q1 normally carries 38% at 27 C), sn is high and an nMOS of 1/20 um pulls PG low. A hysteresis device on the Q1 side holds sn low once released.
+A PG-mirror replica of two unit fingers (1/58 of a branch on SKY130, 1/64 on SG13G2) feeds one more bipolar unit. Two nMOS compare the node of Q1 with the replica's node, the replica side being twice as wide, and a pMOS mirror turns their difference into the node sn. While Q1 carries too little against the replica, sn is high and an nMOS of 1/20 um pulls PG low. The thick sense nMOS have a shallow slope in weak inversion on SKY130 and run near moderate inversion on SG13G2, so Q1 must carry several times the replica current before the doubled width is overcome. The replica is small enough that in the running state Q1 stays clear of that threshold at every condition of the headroom report, where the pull draws under 10 pA (Headroom, current and leakage). A hysteresis device on the Q1 side holds sn low once released.
 
 PD high pulls PG to VDD, disables the start-up pull, and pulls VOUT1, VOUT2 and the DVG second-stage input d1 to VSS. Every tail and every bias of the CG amplifier is fed from PG, so each turns off with it.
 
@@ -82,18 +83,19 @@ The figures at SKY130 ss_cold_1v8 and ff_hot_1v8 and at SG13G2 tt are worse than
 
 ### Drift of the 100 mV code
 
-Made by `signoff sim signoff/pdbgr_KIT.toml drift --schematic --corner CORNER --out /tmp/runs/KIT_drift_CORNER`.
+Made by `signoff sim signoff/pdbgr_KIT.toml drift --schematic --corner CORNER --out /tmp/runs/KIT_drift_CORNER`, with `--corner ss_cold_1v8 --at vdd=3.6` for the 3.6 V row, which the project row drift_100mv_3v6 holds to 2%.
 
 | Kit | Corner | Start (mV) | -40 C (mV) | 125 C (mV) | drift.error_pct | drift.box_ppm | drift.error_pct with the two-stage amplifier |
 |---|---|---|---|---|---|---|---|
 | SKY130 | tt | 100.49 at 25 C | 100.44 | 99.98 | 0.50 | 31.9 | 0.34 |
 | SKY130 | ss_cold_1v8 | 100.54 at 25 C | 100.51 | 99.99 | 0.57 | 35.3 | 0.28 |
 | SKY130 | ff_hot_1v8 | 100.30 at 25 C | 100.17 | 99.86 | 0.30 | 26.5 | 0.35 |
-| SG13G2 | tt | 101.11 at 77 C | 100.80 | 103.84 | 3.84 | 265 | 2.75 |
+| SKY130 | ss, VDD 3.6 V | 100.62 at 25 C | 100.59 | 100.05 | 0.64 | 35.7 | not run |
+| SG13G2 | tt | 101.11 at 77 C | 99.43 | 103.84 | 3.83 | 267 | 2.75 |
 | SG13G2 | ss_cold_1v8 | 101.56 at 77 C | 99.72 | 104.33 | 4.33 | 279 | 3.60 |
 | SG13G2 | ff_hot_1v8 | the sweep leaves the running branch | | | | | no figure |
 
-SKY130 meets drift_100mv (2%) at all three corners on the schematic. SG13G2 misses it at tt and ss_cold_1v8, at the hot end: VREFD rises by 2.7 mV from 77 to 125 C, the rise that the core deck showed, which the review of the SG13G2 bipolar unit puts on the collector-substrate leakage of the npn13G2 (about 85 pA per device at 125 C against a few nA of emitter current). An operating-point study of the SG13G2 tt sweep (VREFD, tb - VOUT1 and the tail over branch current at 77 to 125 C) found the amplifier's input difference at 0.065 to 0.083 mV and the tail within 0.03% of the branches, so the amplifier and the mirrors add nothing to the rise. At -40 C the same study read an input difference of 0.90 mV against 0.03 mV at -27 C, and VREFD 100.84 mV against 99.61 mV: the start-up's pull is partly on there (the start-up work that follows). A turnover temperature above 27 C in the sizing would spread the error over both ends, but it changes the sizing rule of the plan and is the next drift work. Each miss is listed in signoff/pending.
+SKY130 meets drift_100mv (2%) at all three corners on the schematic, and at ss with VDD at 3.6 V. SG13G2 misses it at tt and ss_cold_1v8, at the hot end: VREFD rises by 2.7 mV from 77 to 125 C, the rise that the core deck showed, which the review of the SG13G2 bipolar unit puts on the collector-substrate leakage of the npn13G2 (about 85 pA per device at 125 C against a few nA of emitter current). An operating-point study of the SG13G2 tt sweep (VREFD, tb - VOUT1 and the tail over branch current at 77 to 125 C) found the amplifier's input difference at 0.065 to 0.083 mV and the tail within 0.03% of the branches, so the amplifier and the mirrors add nothing to the rise. A turnover temperature above 27 C in the sizing would spread the error over both ends, but it changes the sizing rule of the plan and is the next drift work. Each miss is listed in signoff/pending.
 
 ### Code changes
 
@@ -104,17 +106,17 @@ Made by `signoff sim signoff/pdbgr_KIT.toml codechange --schematic --corner CORN
 | Kit | Corner | 7 to 3 (us) | 0 to 1 (us) | 0 to 7 (us) | Code 3 (mV) | Code 7 (mV) |
 |---|---|---|---|---|---|---|
 | SKY130 | tt | 65.5 | 73 | 178 | 100.49 | 200.29 |
-| SKY130 | ss_cold_1v8 | 94.5 | 102 | 184.5 | 100.51 | 200.31 |
+| SKY130 | ss_cold_1v8 | 94.5 | 102 | 184 | 100.51 | 200.31 |
 | SKY130 | ff_hot_1v8 | 75 | 88 | 99 | 99.86 | 198.85 |
-| SKY130 | ss, -40 C, 3.6 V | 92 | 119.5 | not settled | 105.89 | 211.34 |
+| SKY130 | ss, -40 C, 3.6 V | 93.5 | 101 | 184 | 100.59 | 200.55 |
 | SKY130 | ff, -40 C, 1.8 V | 52.5 | 59 | 131.5 | 100.17 | 199.65 |
 | SG13G2 | tt | 82.5 | 87.5 | 160 | 100.23 | 200.29 |
-| SG13G2 | ss_cold_1v8 | 145 | 152 | 122 | 99.72 | 199.31 |
+| SG13G2 | ss_cold_1v8 | 145 | 152 | 124 | 99.72 | 199.31 |
 | SG13G2 | ff_hot_1v8 | 59 | 63.5 | 84 | 103.79 | 205.25 |
-| SG13G2 | ss, -40 C, 3.6 V | 145 | 151.5 | 110.5 | 99.74 | 199.35 |
+| SG13G2 | ss, -40 C, 3.6 V | 145 | 151.5 | 123.5 | 99.74 | 199.35 |
 | SG13G2 | ff, -40 C, 1.8 V | no operating point at the 77 C start | | | | |
 
-Each change that settles ends on the new code's operating point within 0.01 mV. Because both M1 elements are on at every code (Differential voltage generator), a change moves only M2 elements, whose gates VOUT2 drives from the DVG's second stage, and the R3 tap. At SKY130 ss, -40 C, 3.6 V the change from code 0 to code 7 does not settle: VREFD swings until the run ends, at 334.79 mV against 211.34 mV. The start-up's pull sits partly on in the running state there (Loop bench), and a copy of cells/sky130/pdbgr_core.spice with the gate of Xspull on VSS, run through the same deck with the change from code 0 to code 7 alone, settles to 200.55 mV in 184 us. That row is listed in signoff/pending with the start-up. The SG13G2 deck solves ff_hot_1v8 at 125 C first, because its guess at 77 C lands off the running branch with fast devices at 1.8 V, the failure that leaves the SG13G2 trim and drift decks without figures there.
+Each change that settles ends on the new code's operating point within 0.01 mV. Because both M1 elements are on at every code (Differential voltage generator), a change moves only M2 elements, whose gates VOUT2 drives from the DVG's second stage, and the R3 tap. The SG13G2 deck solves ff_hot_1v8 at 125 C first, because its guess at 77 C lands off the running branch with fast devices at 1.8 V, the failure that leaves the SG13G2 trim and drift decks without figures there. At such a corner it also leaves the start-up comparator's mirror node sm and the replica's node vr at their guesses, because carried from a solution at ff_hot_1v8 they stall Newton's iteration, while a walk from 77 C needs them carried.
 
 ## Loop bench
 
@@ -127,18 +129,18 @@ Made by `signoff sim signoff/pdbgr_KIT.toml loop --schematic --corner CORNER --o
 | Kit | Corner | PM CG (deg) | Crossover CG (kHz) | DC gain CG (dB) | PM DVG (deg) | Crossover DVG (kHz) | DC gain DVG (dB) | settle_us |
 |---|---|---|---|---|---|---|---|---|
 | target | | at least 55 | | at least 66 | at least 55 | | at least 66 | at most 100 |
-| SKY130 | tt | 73.3 | 4.85 | 77.1 | 70.7 | 6.82 | 84.0 | 64.0 |
-| SKY130 | ss_cold_1v8 | 61.5 | 7.28 | 79.4 | 80.0 | 6.07 | 87.5 | 57.8 |
-| SKY130 | ff_hot_1v8 | 88.3 | 2.62 | 72.9 | 64.5 | 7.49 | 67.7 | 89.2 |
-| SKY130 | ff, 125 C, 3.6 V | 88.3 | 2.65 | 71.8 | 64.5 | 7.50 | 67.9 | 88.2 |
-| SKY130 | ss, -40 C, 3.6 V | no figure: the loop gain is -19.6 dB at 1 mHz | | | | | | |
-| SG13G2 | tt | 83.5 | 5.48 | 90.2 | 79.2 | 7.21 | 114.0 | 63.8 |
-| SG13G2 | ss_cold_1v8 | 77.8 | 7.36 | 113.1 | 89.4 | 5.28 | 114.0 | 76.9 |
-| SG13G2 | ff_hot_1v8 | 89.2 | 3.90 | 85.3 | 62.1 | 10.5 | 76.8 | 51.0 |
-| SG13G2 | ff, 125 C, 3.6 V | 89.6 | 3.81 | 73.6 | 62.4 | 10.5 | 70.1 | 52.5 |
-| SG13G2 | ss, -40 C, 3.6 V | 77.8 | 7.42 | 91.5 | 89.3 | 5.28 | 112.8 | 76.8 |
+| SKY130 | tt | 73.3 | 4.88 | 77.1 | 70.7 | 6.82 | 84.0 | 63.5 |
+| SKY130 | ss_cold_1v8 | 61.5 | 7.31 | 79.4 | 80.0 | 6.07 | 87.5 | 57.8 |
+| SKY130 | ff_hot_1v8 | 88.4 | 2.64 | 72.9 | 64.5 | 7.49 | 67.7 | 88.7 |
+| SKY130 | ff, 125 C, 3.6 V | 88.4 | 2.66 | 71.9 | 64.5 | 7.50 | 67.9 | 88.2 |
+| SKY130 | ss, -40 C, 3.6 V | 61.1 | 7.40 | 79.5 | 79.7 | 6.04 | 88.3 | 57.3 |
+| SG13G2 | tt | 83.5 | 5.51 | 90.2 | 79.2 | 7.21 | 114.0 | 63.9 |
+| SG13G2 | ss_cold_1v8 | 77.8 | 7.40 | 113.1 | 89.3 | 5.28 | 114.0 | 76.7 |
+| SG13G2 | ff_hot_1v8 | 89.3 | 3.92 | 86.8 | 62.1 | 10.5 | 76.8 | 50.6 |
+| SG13G2 | ff, 125 C, 3.6 V | 89.6 | 3.83 | 74.0 | 62.4 | 10.5 | 70.1 | 52.1 |
+| SG13G2 | ss, -40 C, 3.6 V | 77.7 | 7.46 | 91.5 | 89.3 | 5.28 | 112.8 | 76.7 |
 
-Every target is met at the three corners on both kits, and the specification's 45 degrees with margin. The CG crossover falls from ss_cold_1v8 to ff_hot_1v8 by a factor of 2.8 on SKY130 and 1.9 on SG13G2, and the step still settles within 90 us at ff_hot_1v8. At SKY130 ss, -40 C, 3.6 V the bench stops, because the start-up's pull stays partly on in the running state (3.1 nA into PG, design review DR-12), so that loop has no gain left. That case belongs to the start-up work.
+Every target is met at the three corners on both kits, and the specification's 45 degrees with margin. The CG crossover falls from ss_cold_1v8 to ff_hot_1v8 by a factor of 2.8 on SKY130 and 1.9 on SG13G2, and the step still settles within 90 us at ff_hot_1v8. At ss, -40 C, 3.6 V both kits keep their margins of ss_cold_1v8 within a few tenths of a degree.
 
 The taps are not matched and carry no added capacitance (loop review LR-11). At codes 0 and 7:
 
@@ -159,23 +161,23 @@ tests/test_amp_offset.py runs pdbgr_core with every device's mismatch at the 100
 
 | Kit | Corner | Samples in the spread | Sigma (mV) | Mean (mV) | Budget (mV) | Pull on | Low-current state |
 |---|---|---|---|---|---|---|---|
-| SKY130 | tt | 17 | 0.506 | +0.137 | 0.448 | seeds 2, 4, 8 | none |
-| SKY130 | ss_cold_1v8 | 14 | 0.504 | +0.179 | 0.448 | seeds 7, 9, 17 | seeds 2, 4, 8 |
+| SKY130 | tt | 20 | 0.464 | +0.128 | 0.448 | none | none |
+| SKY130 | ss_cold_1v8 | 20 | 0.470 | +0.118 | 0.448 | none | none |
 | SG13G2 | tt | 20 | 0.393 | -0.194 | 0.433 | none | none |
 | SG13G2 | ss_cold_1v8 | 20 | 0.395 | -0.201 | 0.433 | none | none |
 
-The spreads lie 9 to 13% from the budget. The SKY130 samples with the pull on or in the low-current state are listed misses of the start-up, which the next piece of work replaces.
+The spreads lie 4 to 9% from the budget, and every sample of both kits runs with the pull off.
 
 ## Headroom, current and leakage
 
-design/headroom_sky130.md and design/headroom_ihp.md are generated by `make headroom` (`python -m pdbgr.headroom KIT design/sizing_KIT.json build/netlist/pdbgr_core_KIT.spice build/design/headroom_KIT.md`). Each holds, at VDD 1.8 and 3.6 V at ss -40 C and ff 125 C and at tt 3.3 V 27 C, for codes 0, 3 and 7, the VDS of every current source and the distance of both amplifiers' nodes to the rails, flagged below 0.15 V. It also holds the supply current against the plan's budget and the leakage into VOUT1 at ff 125 C as a VREFD shift. A condition where ngspice finds no operating point, or settles more than 20% off the code, is written as such.
+design/headroom_sky130.md and design/headroom_ihp.md are generated by `make headroom` (`python -m pdbgr.headroom KIT design/sizing_KIT.json build/netlist/pdbgr_core_KIT.spice build/design/headroom_KIT.md`). Each holds, at VDD 1.8 and 3.6 V at -40 C with ss, tt and ff transistors and at ff 125 C, and at tt 3.3 V 27 C, for codes 0, 3 and 7, the VDS of every current source and the distance of both amplifiers' nodes to the rails, flagged below 0.15 V. It also holds the supply current against the plan's budget, the current of the start-up's pull on PG, marked ON above 10 pA, and the leakage into VOUT1 at ff 125 C as a VREFD shift. A condition where ngspice finds no operating point, or settles more than 20% off the code, is written as such. Every process runs at -40 C because the start-up's pull is nearest to on there with VDD high.
 
-| Kit | Least VDS | Least output to a rail | IDD at tt | Highest IDD | VOUT1 leakage at ff 125 C |
-|---|---|---|---|---|---|
-| SKY130 | 0.18 V (folding sink, ss -40 C, 3.6 V) | 0.19 V (fa and VOUT2) | 552 nA | 704 nA (ss -40 C, 3.6 V) | -1.5 pA, 6 uV of VREFD against 2 mV |
-| SG13G2 | 0.17 V (CG cascode, ff 125 C) | 0.14 V, flagged (d1, ff 125 C, code 7) | 587 nA | 867 nA (ff 125 C, 3.6 V) | -8.3 pA, 28 uV against 2 mV |
+| Kit | Least VDS | Least output to a rail | IDD at tt | Highest IDD | Start-up pull | VOUT1 leakage at ff 125 C |
+|---|---|---|---|---|---|---|
+| SKY130 | 0.18 V (folding sink, -40 C) | 0.18 V (fa, tt and ff -40 C) | 547 nA | 591 nA (ss -40 C, 1.8 V) | at most 0.074 pA (ff 125 C) | -1.5 pA, 6 uV of VREFD against 2 mV |
+| SG13G2 | 0.17 V (CG cascode, ff 125 C) | 0.14 V, flagged (d1, ff 125 C, code 7) | 546 nA | 1092 nA (ff -40 C, 3.6 V) | at most 2.74 pA (ff 125 C) | -8.3 pA, 28 uV against 2 mV |
 
-Every condition has an operating point on both kits, and every current source keeps more than 0.15 V. The supply current stays within 1.2 uA at every condition and within the 700 nA typical budget at tt. Two items are over the plan's shares, and both belong to the start-up. On SKY130 at ss -40 C, 3.6 V the part of IDD outside the listed branches is 75 to 78 nA against 20 nA, because the start-up's sense node sits partly on. On SG13G2 that part is 77 nA at tt, 91 to 96 nA at ss -40 C and up to 111 nA at ff 125 C, not yet taken apart. The DVG first-stage output d1 sits 0.14 V above VSS at ff 125 C on SG13G2, under the 0.15 V flag, while the loop bench still reads 76.8 dB of DVG gain there. The leakage into VOUT1 comes almost wholly from the power-down pull (1/4 um). Junction leakage is not in the figure, because the netlist has no drawn diffusion areas.
+Every condition has an operating point on both kits, and every current source keeps more than 0.15 V. The start-up's pull is off in the running state at every condition of both reports; the few pA at ff 125 C on SG13G2 are the pull device's leakage with its gate within 0.02 V of VSS. The supply current stays within 1.2 uA at every condition and within the 700 nA typical budget at tt. On SKY130 the part of IDD outside the listed branches is 4 to 7 nA. On SG13G2 it is over the plan's 20 nA share: 36 nA at tt, 46 to 49 nA at ss -40 C, 156 to 166 nA at tt -40 C, 455 to 481 nA at ff -40 C and 39 to 75 nA at ff 125 C. At -40 C and 27 C most of it is the start-up comparator's own current, because its sense nMOS take the VBE of the npn13G2 as VGS and run near moderate inversion (listed as project:miss:ihp_supply_current). The DVG first-stage output d1 sits 0.14 V above VSS at ff 125 C on SG13G2, under the 0.15 V flag, while the loop bench still reads 76.8 dB of DVG gain there. The leakage into VOUT1 comes almost wholly from the power-down pull (1/4 um). Junction leakage is not in the figure, because the netlist has no drawn diffusion areas.
 
 ## Start-up
 
@@ -203,10 +205,10 @@ SKY130, `PDBGR_JOBS=3 python -m pdbgr.startup sky130 design/sizing_sky130.json /
 
 | Run | final_mv | settle_us | settle_forced_us | settle_pd_us | iref_forced_ratio | iref_pd_ratio | iref_ratio | iref_peak_ratio |
 |---|---|---|---|---|---|---|---|---|
-| tt_1u | 151.9 | 500 | 500 | 500 | -1.2e+05 | -5496 | 0 | 0.5238 |
-| tt_100u | 160.1 | 500 | 500 | 500 | 13 | 0.5956 | 0 | 2.022 |
-| ss_cold_1v8_1u | 73.16 | 500 | 500 | 500 | 0.4082 | 0.4481 | 0 | 0.02847 |
-| ss_cold_1v8_100u | 72.67 | 500 | 500 | 500 | 0.4117 | 0.4519 | 0 | 0.001497 |
+| tt_1u | 164.7 | 500 | 500 | 500 | 4.262e+04 | 2000 | 0 | 0.5241 |
+| tt_100u | 164.4 | 500 | 500 | 500 | 3.438e+04 | 1614 | 0 | 0.05584 |
+| ss_cold_1v8_1u | 73.16 | 500 | 500 | 500 | 0.4079 | 0.448 | 0 | 0.02847 |
+| ss_cold_1v8_100u | 72.67 | 500 | 500 | 500 | 0.4114 | 0.4518 | 0 | 0.001497 |
 | ff_hot_1v8_1u | failed: Timestep too small at the first time point (the body node of Xacf3) | | | | | | | |
 | ff_hot_1v8_100u | failed: Timestep too small at 0.39 ps (vpd) | | | | | | | |
 
@@ -214,14 +216,14 @@ SG13G2, `PDBGR_JOBS=3 python -m pdbgr.startup ihp design/sizing_ihp.json /tmp/su
 
 | Run | final_mv | settle_us | settle_forced_us | settle_pd_us | iref_forced_ratio | iref_pd_ratio | iref_ratio | iref_peak_ratio |
 |---|---|---|---|---|---|---|---|---|
-| tt_1u | 264.9 | 500 | 500 | 500 | 19.43 | 0.9861 | 0 | 6.767 |
-| tt_100u | 99.56 | 500 | 500 | 395 | 19.75 | 1.003 | 0 | 16.28 |
-| ss_cold_1v8_1u | failed: Timestep too small at 378 us (Q1) | | | | | | | |
-| ss_cold_1v8_100u | failed: Timestep too small at 378 us (Q1) | | | | | | | |
-| ff_hot_1v8_1u | failed: Timestep too small at 23 us (node sn) | | | | | | | |
-| ff_hot_1v8_100u | 135.1 | 500 | 500 | 500 | 0.6983 | 0.7304 | 0 | 1.339 |
+| tt_1u | 96.87 | 364 | 500 | 500 | 1.043 | 4.731 | 1.043 | 1.378 |
+| tt_100u | 98.72 | 378 | 500 | 500 | 1.019 | 4.621 | 1.019 | 1.217 |
+| ss_cold_1v8_1u | failed: Timestep too small at 448 us (Q1) | | | | | | | |
+| ss_cold_1v8_100u | failed: Timestep too small at 448 us (Q1) | | | | | | | |
+| ff_hot_1v8_1u | 70.9 | 500 | 500 | 500 | 1.787 | 1.452 | 0 | 0.5434 |
+| ff_hot_1v8_100u | 71.83 | 500 | 500 | 500 | 1.746 | 1.419 | 0 | 0.5547 |
 
-The committed start-up does not serve the new loop. No ramp run reaches a final value within 500 us, so settle_us is the run's length and iref_ratio is 0 everywhere. At SKY130 ss_cold_1v8 IREF stays under 3% of its normal value after either ramp: the pull's gate sn ends near 0.18 V after the 100 us ramp, too low to turn on the 20 um pull (design review DR-12). At SKY130 tt the forced and PD runs end at non-physical currents (ratios of -1.2e5 and -5.5e3), which void them, and both SKY130 ff_hot_1v8 runs stop with "Timestep too small". On SG13G2 three of six runs stop with "Timestep too small". The SG13G2 tt run with the 100 us ramp ends at 99.56 mV, still moving by more than 0.1% over its last 50 us, so it has no final value either. During 1 us ramps the IREF peaks stay at or under 6.8 times the table's IREF in every run that finished, against the 9 to 29 times that the Miller-compensated loop gave even with its start-up removed (loop review LR-1), while the SG13G2 tt run with the 100 us ramp peaks at 16.3 times. The start-up is the next piece of work, and its rows stay in signoff/pending with these figures.
+The committed start-up does not serve the new loop. On SKY130 no ramp run reaches a final value within 500 us, so settle_us is the run's length and iref_ratio is 0. At SKY130 ss_cold_1v8 IREF stays under 3% of its normal value after either ramp: the pull's gate sn ends near 0.18 V after the 100 us ramp, too low to turn on the 20 um pull (design review DR-12). At SKY130 tt the runs end near 164 mV, and the forced and PD runs end at non-physical currents (ratios of 3.4e4 to 4.3e4 and 1.6e3 to 2.0e3), which void them, and both SKY130 ff_hot_1v8 runs stop with "Timestep too small". On SG13G2 both tt ramps reach a final value within 5% of Eq. 12 and settle in 364 and 378 us, against the 200 us of startup_time, and their forced runs end within 4.3% of the ramp run's IREF, while the PD runs end at 4.6 to 4.7 times it. Both SG13G2 ss_cold_1v8 runs stop with "Timestep too small", and both ff_hot_1v8 runs end near 71 mV, 29% under the code. During 1 us ramps the IREF peaks stay at or under 1.4 times the table's IREF in every run that finished, against the 9 to 29 times that the Miller-compensated loop gave even with its start-up removed (loop review LR-1). The start-up is the next piece of work, and its rows stay in signoff/pending with these figures.
 
 ### A second start-up, tried and not taken
 
