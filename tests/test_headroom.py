@@ -9,7 +9,7 @@ from functools import lru_cache
 import pytest
 
 from conftest import ROOT
-from pdbgr import headroom, netlist
+from pdbgr import headroom, netlist, spice
 from pdbgr.sizing import row
 
 # the end of a run.out whose operating point failed, as ngspice 45 writes it
@@ -260,3 +260,23 @@ def test_one_operating_point_in_ngspice(kit, condition, tmp_path):
     assert all(value is None or math.isfinite(value) for value in leakage.values())
     text = headroom.report(plan, [result], "python -m pdbgr.headroom test")
     assert "Every condition has a running operating point." in text
+
+
+# the pull's current against a second reading
+
+@pytest.mark.quick
+@pytest.mark.parametrize("kit", ["sky130", "ihp"])
+def test_pull_current_reads_as_its_drain_source(kit, tmp_path):
+    """The channel current that the pull column reads, against the current of a source in series
+    with the drain, for the pull's own device at a gate bias of a few nA to a few hundred nA."""
+    from pdbgr.devices import Adapter, channel_current
+
+    device = Adapter(kit).mos("nmos", headroom.PULL, "d", "g", "0", "0", width=1, length=netlist.PULL_LENGTH_UM)
+    lines = [f"* pull current on {kit}", device, "vd dd 0 1.8", "vsense dd d 0", "vg g 0 0.9", "",
+             ".control", "op", f"let channel = {channel_current(kit, 'nmos', 'x' + headroom.PULL)}",
+             "let series = i(vsense)", 'echo "channel = $&channel"', 'echo "series = $&series"', ".endc", ".end"]
+    found = spice.run(spice.deck_with(kit, "\n".join(lines), [], "tt", 27), tmp_path / "run", kit)
+    print(f"headroom: {kit} pull at 0.9 V gate: channel {found['channel'] * 1e9:.4g} nA, "
+          f"source in series {found['series'] * 1e9:.4g} nA")
+    assert found["series"] > 1e-10
+    assert abs(found["channel"]) == pytest.approx(found["series"], rel=0.01)
