@@ -24,9 +24,9 @@ CARRY_STEP_C = 2.5
 # the code-change deck on SG13G2: at ff and 1.8 V the guess at 77 C lands off the running branch,
 # while the guess at 125 C holds, so a corner above the start temperature is solved there first
 HOT_START = {"sky130": False, "ihp": True}
-# nodes the code-change deck leaves at their guesses at a corner that a hot start solves at its own
-# temperature: on SG13G2 the start-up comparator's mirror and replica nodes, carried from a solution,
-# stall Newton's iteration at ff 125 C, while a walk from the start temperature needs them carried
+# nodes the code-change deck carries only on a walk from the start temperature and leaves at their
+# guesses at a corner that the hot start solves at its own temperature: on SG13G2 the start-up
+# comparator's mirror and replica nodes, carried from a solution, stall Newton's iteration at ff 125 C
 HELD = {"sky130": (), "ihp": ("xdut.sm", "xdut.vr")}
 STRING_NODE = re.compile(r"x0\.t[12]$|\.r(1a[ab]|1b[ab]|2|3|zcg|zdvg)_\d+$")
 # a point outside these is off the running branch, and its run stops
@@ -103,16 +103,16 @@ def carried_nodesets(pairs):
     return lines + in_rows(".nodeset", [f"v({node})={{ns{index}}}" for index, (node, _) in enumerate(pairs)])
 
 
-def carry(pairs, sources=None, held=(), walked=None):
-    """The solution into the nodesets; sources names, for a node, the node whose value it takes instead.
-    A held node keeps its guess unless the control condition walked holds."""
+def carry(pairs, sources=None, held=None):
+    """The solution into the nodesets; sources names, for a node, the node whose value it takes instead,
+    and held = (condition, nodes) carries those nodes only while the control condition holds."""
     sources = sources or {}
-    lines, kept = [], []
+    condition, nodes = held or ("", ())
+    lines, guarded = [], []
     for index, (node, _) in enumerate(pairs):
-        line = f"alterparam ns{index}=$&v({sources.get(node, node)})"
-        (kept if node in held else lines).append(line)
-    if kept and walked:
-        lines += [f"if {walked}", *kept, "end"]
+        (guarded if node in nodes else lines).append(f"alterparam ns{index}=$&v({sources.get(node, node)})")
+    if guarded:
+        lines += [f"if {condition}", *guarded, "end"]
     return lines + ["reset"]
 
 
@@ -148,16 +148,16 @@ def sweep_check(low_mv, high_mv):
             'echo "Error: the sweep left the running branch"', "quit 1", "end"]
 
 
-def advance(pairs, sources=None, held=(), walked=None):
+def advance(pairs, sources=None, held=None):
     """The solution becomes the next point's nodesets; its plot goes, because kept plots slow every step."""
-    return [*carry(pairs, sources, held, walked), "destroy $last"]
+    return [*carry(pairs, sources, held), "destroy $last"]
 
 
-def walk(pairs, start, low_mv, high_mv, hot_start=False, held=(), walked=None):
+def walk(pairs, start, low_mv, high_mv, hot_start=False, held=None):
     """From the start temperature to the corner's in steps, each point from the last one; with
     hot_start, a corner above the start temperature is solved at its own temperature first."""
     first = ["if corner > t", "let t = corner", "end"] if hot_start else []
-    carried = advance(pairs, held=held, walked=walked)
+    carried = advance(pairs, held=held)
     return ["let corner = $temp", f"let t = {start:g}", *first, *point(low_mv, high_mv), *carried,
             "while abs(corner - t) > 0.001",
             f"if corner > t", f"let t = t + {CARRY_STEP_C:g}", "if t > corner", "let t = corner", "end",
@@ -395,25 +395,24 @@ def code_change(table):
                   f"rsel_{port} {port} {port}_in {SELECT_OHM:g}"]
     low, high = 0, TRIM_RANGE_MV
     pairs = carried_nodes(table, CODE_CHANGES[0][1], start, switched=True)
-    held = HELD[kit]
     # a corner that the hot start does not reach is walked from the start temperature
-    walked = f"corner <= {start:g}" if HOT_START[kit] else None
+    held = (f"corner <= {start:g}", HELD[kit]) if HOT_START[kit] else None
     lines += ["", *carried_nodesets(pairs), *STARTUP_SOLVER, ".option reltol=1e-5", "", ".control",
               "let corner = $temp"]
     previous = None
     for old, new in CODE_CHANGES:
         lines.append(f"* code {old} to code {new}: the new code's value at the corner's temperature")
         if previous is None:
-            lines += [*set_code(table, new), *walk(pairs, start, low, high, HOT_START[kit], held, walked), "let t = corner"]
+            lines += [*set_code(table, new), *walk(pairs, start, low, high, HOT_START[kit], held), "let t = corner"]
         else:
             # the last case's old code, which its lines still hold at DC, solved again so that its
             # gates can be carried; the reset puts its nodesets back in place of the transient's end
-            lines += ["reset", "let t = corner", *point(low, high), *advance(pairs, gate_sources(table, new), held, walked),
+            lines += ["reset", "let t = corner", *point(low, high), *advance(pairs, gate_sources(table, new), held),
                       *set_code(table, new)]
         lines += [*point(low, high), f"set target{old}{new} = $&vrefd_point",
                   "* the old code from the new one's solution",
-                  *advance(pairs, gate_sources(table, old), held, walked), *set_code(table, old), *point(low, high),
-                  *advance(pairs, held=held, walked=walked), *set_code(table, new, old), *change_run(old, new), ""]
+                  *advance(pairs, gate_sources(table, old), held), *set_code(table, old), *point(low, high),
+                  *advance(pairs, held=held), *set_code(table, new, old), *change_run(old, new), ""]
         previous = old
     lines += [*longest([f"change{old}{new}_us" for old, new in CODE_CHANGES]), ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from pdbgr import netcheck, netlist, spice
+from pdbgr.ampoffset import PULL_LIMIT_A
 from pdbgr.devices import channel_current
 from pdbgr.sizing import CODES, SizingError, replace_text, row
 
@@ -37,8 +38,6 @@ BRANCHES = (("CG branches", ("pga", "pgb"), 200),
             ("DVG tail", ("pgt",), 100), ("DVG second stage", ("dload",), 100))
 REPLICA = "srep"
 PULL = "spull"
-# a pull above this draws PG in the running state (as in pdbgr.ampoffset)
-PULL_LIMIT_A = 10e-12
 STARTUP_BUDGET_NA = 20
 TOTAL_BUDGET_NA = {"typical": 700, "worst": 1200}
 VOUT1 = "vout1"

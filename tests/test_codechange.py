@@ -79,14 +79,13 @@ def test_deck_switches_each_case_from_the_old_code_to_the_new(kit):
             assert f"alterparam now_{port}={netlist.select_levels(table, new)[port]}" in last
 
 
-def test_a_held_node_keeps_its_guess_unless_walked():
+def test_a_held_node_is_carried_only_under_its_condition():
     pairs = [("xdut.na", 0.6), ("xdut.sm", 2.4), ("xdut.vr", 0.55)]
-    assert benches.carry(pairs, held=("xdut.sm",)) == ["alterparam ns0=$&v(xdut.na)", "alterparam ns2=$&v(xdut.vr)",
-                                                       "reset"]
-    assert benches.carry(pairs, held=("xdut.sm",), walked="corner <= 77") == [
+    assert benches.carry(pairs, held=("corner <= 77", ("xdut.sm",))) == [
         "alterparam ns0=$&v(xdut.na)", "alterparam ns2=$&v(xdut.vr)", "if corner <= 77",
         "alterparam ns1=$&v(xdut.sm)", "end", "reset"]
-    assert len(benches.carry(pairs)) == len(pairs) + 1
+    assert benches.carry(pairs) == [f"alterparam ns{index}=$&v({node})" for index, (node, _) in enumerate(pairs)] + [
+        "reset"]
 
 
 @pytest.mark.parametrize("kit", ["sky130", "ihp"])
